@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcvi.toml
 
-.PHONY: all build test tap pytest sim clean
+.PHONY: all build setup test tap pytest sim layout clean
 
 all: build
 
@@ -10,16 +10,23 @@ build: build/tap/orcvi_tap.vvp
 build/tap/orcvi_tap.vvp: rtl/orcvi_tap.sv tests/build_tap_cosim.sh
 	sh tests/build_tap_cosim.sh
 
-test: tap pytest
+# pytest is the only package the tests add to a fresh machine's Python.
+setup:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+test: setup tap pytest
 
 tap:
 	tests/run_tap.sh
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-sim: build
+sim: setup build layout
 	signoff run $(CONFIG)
+
+layout:
+	"$${PYTHON_EXE:-python3}" layout/orcvi_vi.py
 
 clean:
 	rm -rf build

@@ -137,6 +137,17 @@ def trim_figures(vin, iout, iload, low=0.820, high=0.920, middle=0.870, gain=1e-
     }
 
 
+def supply_change(vin_low, iout_low, vin_high, iout_high, low=0.820, high=0.920, gain=1e-6):
+    """Full-scale gain change between two supplies, in percent of the nominal gain."""
+    spans = []
+    for vin, iout in ((vin_low, iout_low), (vin_high, iout_high)):
+        span = value_at(vin, iout, high) - value_at(vin, iout, low)
+        if span <= 0:
+            raise MeasureError(f"the output falls over the input range ({span:g} A)")
+        spans.append(span)
+    return abs(spans[1] - spans[0]) / (gain * (high - low)) * 100
+
+
 def resistor_figures(volts, current):
     slope, _ = line_fit(volts, current)
     if slope <= 0:
@@ -147,10 +158,29 @@ def resistor_figures(volts, current):
     }
 
 
+def replica_value(volts, current):
+    """Replica string's value in MOhm, from its voltage and current over the sweep."""
+    if len(volts) != len(current) or not volts:
+        raise MeasureError("the replica needs paired voltage and current readings")
+    if min(current) <= 0 or min(volts) <= 0:
+        raise MeasureError("the replica carries no current or has no voltage")
+    return sum(volts) / sum(current) / 1e6
+
+
+def tracking(main_mohm, replica_mohm):
+    """Main string against the replica, in percent."""
+    if main_mohm <= 0 or replica_mohm <= 0:
+        raise MeasureError("a string value is not positive")
+    return (main_mohm / replica_mohm - 1) * 100
+
+
 def resistor_files(folder):
-    """Resistor figures at the run's temperature, and the value's drift against 27 C."""
+    """Resistor figures at the run's temperature, tracking of the replica and the drift against 27 C."""
     columns = read_table(os.path.join(folder, "pseudor.dat"))
     figures = resistor_figures(column(columns, "vab"), column(columns, "iab"))
+    replica = replica_value(column(columns, "vrep"), column(columns, "irep"))
+    figures["pr_replica_mohm"] = replica
+    figures["pr_track_pct"] = tracking(figures["pr_r_mohm"], replica)
     reference = read_table(os.path.join(folder, "pseudor_27.dat"))
     value_27 = resistor_figures(column(reference, "vab"), column(reference, "iab"))["pr_r_mohm"]
     figures["pr_drift_pct"] = abs(figures["pr_r_mohm"] / value_27 - 1) * 100
@@ -198,13 +228,24 @@ def phase_margin(frequency, gains):
     raise MeasureError("the loop gain never falls through 1 within the sweep")
 
 
-def stability_figures(folder):
-    loops = {"sub": "pm_sub_deg", "vi": "pm_vi_deg", "ref": "pm_ref_deg", "servo": "pm_servo_deg"}
+# Each loop with the modes that load it: normal, and test mode with ATEST on VSUB, VREFI or the
+# bias monitor. The CTAT loop inside the bias core is run with the monitor loading it.
+LOOPS = {
+    "sub": ("pm_sub_deg", ("normal", "vsub", "mon")),
+    "vi": ("pm_vi_deg", ("normal", "vsub")),
+    "ref": ("pm_ref_deg", ("normal", "vsub", "vrefi")),
+    "servo": ("pm_servo_deg", ("normal", "vsub")),
+    "ctat": ("pm_ctat_deg", ("normal", "mon")),
+}
+POINTS = (820, 870, 920)
+
+
+def stability_figures(folder, loops=LOOPS):
     figures = {}
-    for loop, name in loops.items():
+    for loop, (name, modes) in loops.items():
         margins = []
-        for mode in ("normal", "test"):
-            for point in (820, 870, 920):
+        for mode in modes:
+            for point in POINTS:
                 stem = os.path.join(folder, f"stability_{loop}_{mode}_{point}")
                 voltages = read_table(stem + "_v.dat")
                 currents = read_table(stem + "_i.dat")
@@ -229,8 +270,17 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
+def vi_figures(step, iout):
+    """The V-to-I stage alone: nonlinearity and gain over the step across the pseudo-resistor."""
+    if not rising(step, iout):
+        raise MeasureError("the stage's output does not rise at every step")
+    slope, _ = line_fit(step, iout)
+    return {"inl_na": nonlinearity(step, iout) * 1e9, "gain": slope * 1e6}
+
+
 BENCHES = {
     "trimdac": ("trimdac.dat", "code", "ictrl", trimdac_figures),
+    "vi": ("vi.dat", "v-sweep", "iout", vi_figures),
 }
 
 

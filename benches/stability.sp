@@ -30,8 +30,9 @@ RS0 s0src s0 50
 * MACRO, WIRED AS IN ORCVI.SPICE WITH A PROBE IN EACH LOOP
 * Each probe is a zero-volt source from the driving side (x) to the driven side (y) and a
 * current source into its x side. Both are zero except during their own AC run. ref_x is
-* VREFI and ref_y the buffer's sense input.
-XBIAS vdd 0 iota1 iota2 isf iref ipr imir idac ivx vmon orcvi_bias
+* VREFI and ref_y the buffer's sense input, ctat_x the bias core's CY and ctat_y its
+* follower's gate.
+XBIAS vdd 0 iota1 iota2 isf iref ipr imir idac ivx vmon ctat_x ctat_y orcvi_bias
 XDAC vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
 XREF vdd 0 vref810 iref ref_x ref_y orcvi_refbuf
 XNET 0 vin vforce vref810 ref_x vsub divin divforce ninv orcvi_rnet
@@ -42,6 +43,11 @@ XOTA2 vdd 0 nodea vsub vi_x iota2 orcvi_ota2
 XPR vdd 0 nodea ref_x ictrl ivx ipr servo_x servo_y orcvi_pseudor
 XMIR vdd 0 vi_y nodea iout imir orcvi_mirror
 
+* WIRE LOAD ESTIMATES, AS IN ORCVI_VI.SPICE
+CWGATE vi_y 0 10f
+CWNODEA nodea 0 10f
+CWIOUT iout 0 20f
+
 VZSUB sub_y sub_x dc 0 ac 0
 IZSUB 0 sub_x dc 0 ac 0
 VZVI vi_y vi_x dc 0 ac 0
@@ -50,6 +56,8 @@ VZREF ref_y ref_x dc 0 ac 0
 IZREF 0 ref_x dc 0 ac 0
 VZSERVO servo_y servo_x dc 0 ac 0
 IZSERVO 0 servo_x dc 0 ac 0
+VZCTAT ctat_y ctat_x dc 0 ac 0
+IZCTAT 0 ctat_x dc 0 ac 0
 
 .control
 set num_threads=1
@@ -64,27 +72,47 @@ print vsub_mv nodea_mv
 let supply = v(vdd)
 set high = $&supply
 
-* LOOP GAINS, NORMAL MODE FROM VIN AND TEST MODE FROM VFORCE WITH ATEST ON VSUB
-set mode = normal
-foreach testing 0 1
-  if $testing = 1
-    set mode = test
+* LOOP GAINS
+* Normal mode from VIN, then test mode from VFORCE with ATEST on VSUB, on VREFI and on the bias
+* monitor. The tester's 100 pF on ATEST loads the selected node through its gate, so each
+* selection probes the loops that it loads.
+foreach selection 0 1 2 3
+  if $selection = 0
+    set mode = normal
+    set loops = ( sub vi ref servo ctat )
+  end
+  if $selection = 1
+    set mode = vsub
+    set loops = ( sub vi ref servo )
     alter VTM dc=$high
+    alter VS1 dc=0
+    alter VS0 dc=$high
+  end
+  if $selection = 2
+    set mode = vrefi
+    set loops = ( ref )
+    alter VS1 dc=$high
+    alter VS0 dc=0
+  end
+  if $selection = 3
+    set mode = mon
+    set loops = ( sub ctat )
+    alter VS1 dc=$high
     alter VS0 dc=$high
   end
   foreach point 820 870 920
     let volts = $point / 1000
-    if $testing = 1
+    if $selection = 0
+      alter VSENSE dc=$&volts
+    else
       alter VFORCES dc=$&volts
       if $point = 870
         alter VSENSE dc=0.82
       else
         alter VSENSE dc=0.87
       end
-    else
-      alter VSENSE dc=$&volts
     end
-    foreach loop sub vi ref servo
+    foreach loop $loops
       alter VZ$loop acmag=1
       ac dec 20 0.1 1g
       let xr = real(v({$loop}_x))

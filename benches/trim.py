@@ -15,6 +15,13 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.80
 FORCE_LOW = 0.830
 FORCE_HIGH = 0.910
+SUPPLY_LOW = 1.62
+SUPPLY_HIGH = 1.98
+
+# A core unit of the bias, whose working point neither the code nor the input moves. Its
+# threshold, read at 27 C and 1.80 V in both decks, shows that they drew the same mismatch.
+WITNESS = "@m.xdut.xbias.xm1a.msky130_fd_pr__nfet_01v8[vth]"
+WITNESS_TOLERANCE_MV = 0.01
 
 
 # DECK TEXT
@@ -82,6 +89,18 @@ quit
 """
 
 
+def witness_line():
+    return f"op\nlet witness_mv = {WITNESS} * 1000\nprint witness_mv"
+
+
+def read_witness(folder, name):
+    with open(os.path.join(folder, name + ".log")) as handle:
+        values = re.findall(r"^witness_mv\s*=\s*(\S+)", handle.read(), re.M)
+    if len(values) != 1:
+        raise measure.MeasureError(f"{name}.log holds {len(values)} witness thresholds, not 1")
+    return float(values[0])
+
+
 def simulate(name, text, folder):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -102,29 +121,55 @@ def simulate(name, text, folder):
 def tester_code(folder, header_path, netlist):
     header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
     analyses = (f"dc VFORCES {FORCE_LOW} {FORCE_HIGH} {FORCE_HIGH - FORCE_LOW:.3f}\n"
-                "let iout = i(VLOAD)\nwrdata trimread.dat iout")
+                "let iout = i(VLOAD)\nwrdata trimread.dat iout\n" + witness_line())
     simulate("trimread", deck(header, netlist, 32, True, analyses), folder)
     columns = measure.read_table(os.path.join(folder, "trimread.dat"))
     volts = measure.column(columns, "v-sweep")
     amps = measure.column(columns, "iout")
     if len(volts) != 2:
         raise measure.MeasureError(f"the trim read gave {len(volts)} points, not 2")
-    return trim.trim_code(list(zip(volts, amps)))
+    return trim.trim_code(list(zip(volts, amps))), read_witness(folder, "trimread")
 
 
-def trimmed_figures(folder, header_path, netlist, code, temp, vdd):
+def supply_sweeps():
+    """Full-scale reads at 27 C and either end of the supply, in the trimmed deck."""
+    lines = []
+    for name, volts in (("supply_low", SUPPLY_LOW), ("supply_high", SUPPLY_HIGH)):
+        lines += [f"alterparam vdd={volts}", "reset", f"option temp={TRIM_TEMP:g}",
+                  "dc VSENSE 0.82 0.92 0.1", "let iout = i(VLOAD)", f"wrdata {name}.dat iout"]
+    return "\n".join(lines)
+
+
+def trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply=False):
     header = header_text(header_path, temp, vdd)
     analyses = ("dc VSENSE 0.82 0.92 0.005\nlet iout = i(VLOAD)\nwrdata sweep.dat iout\n"
                 "alter VSENSE dc=0.92\n"
-                f"dc VLOAD {vdd - 0.6:.4f} {vdd - 0.3:.4f} 0.01\nlet iout = i(VLOAD)\nwrdata load.dat iout")
+                f"dc VLOAD {vdd - 0.6:.4f} {vdd - 0.3:.4f} 0.01\nlet iout = i(VLOAD)\nwrdata load.dat iout\n"
+                "alter VSENSE dc=0.87\n")
+    if supply:
+        analyses += supply_sweeps() + "\n"
+    analyses += (f"alterparam vdd={TRIM_VDD}\nreset\noption temp={TRIM_TEMP:g}\n" + witness_line())
     simulate("trimmed", deck(header, netlist, code, False, analyses), folder)
     sweep = measure.read_table(os.path.join(folder, "sweep.dat"))
     load = measure.read_table(os.path.join(folder, "load.dat"))
     figures = measure.trim_figures(measure.column(sweep, "v-sweep"), measure.column(sweep, "iout"),
                                    measure.column(load, "iout"))
+    if supply:
+        reads = []
+        for name in ("supply_low", "supply_high"):
+            columns = measure.read_table(os.path.join(folder, name + ".dat"))
+            reads.append((measure.column(columns, "v-sweep"), measure.column(columns, "iout")))
+        figures["supply_change_pct"] = measure.supply_change(*reads[0], *reads[1])
     figures["code"] = code
     figures["code_margin"] = min(code, 63 - code)
-    return figures
+    return figures, read_witness(folder, "trimmed")
+
+
+def same_draw(first, second):
+    """Both decks of one sample must show one threshold for the witness device."""
+    if abs(first - second) > WITNESS_TOLERANCE_MV:
+        raise measure.MeasureError(f"the two decks drew different mismatch: the witness threshold is "
+                                   f"{first:.4f} mV in the trim read and {second:.4f} mV after trim")
 
 
 def main():
@@ -138,8 +183,12 @@ def main():
         print(f"trim.py: the run's environment is incomplete ({error})", file=sys.stderr)
         return 2
     try:
-        code = tester_code(folder, header_path, netlist)
-        figures = trimmed_figures(folder, header_path, netlist, code, temp, vdd)
+        code, witness_read = tester_code(folder, header_path, netlist)
+        supply = abs(temp - TRIM_TEMP) < 1e-9 and abs(vdd - TRIM_VDD) < 1e-9
+        figures, witness_trimmed = trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply)
+        same_draw(witness_read, witness_trimmed)
+        figures["witness_read_mv"] = witness_read
+        figures["witness_trimmed_mv"] = witness_trimmed
     except (measure.MeasureError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1

@@ -8,15 +8,15 @@ XMB5 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 50 nA tail keeps gm low, so the loop crosses under node A's pole
 
 * INPUT PAIR
-XM1 X INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ lvt for the 0.709 V common mode at ss_cold, 50 um2 for 0.5 mV sigma
-XM2 Y INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ same as XM1
+XM1 X INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ lvt for the 0.709 V common mode at ss_cold, 100 um2 gives 0.55 mV of VT sigma a device
+XM2 Y INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same as XM1
 
 * LOAD
-XM3 X X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 48 um2 for matching
-XM4 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XM3
+XM3 X X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ pfet_01v8 for its lower mismatch, 80 um2 and a gm 0.6 of the pair's give 0.55 mV at the input
+XM4 Y X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XM3
 
 * SECOND STAGE
-XM5 OUT Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 10x the load's W/L at 20x its current
+XM5 OUT Y VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 20x the load's W/L at 20x its current, so Y sits at X
 XMS1 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XMB1
 XMS2 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XMB1
 XMS3 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XMB1

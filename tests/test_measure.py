@@ -156,18 +156,46 @@ def test_resistor_double_value():
     assert figures["pr_r_mohm"] == pytest.approx(2.0, rel=1e-9)
 
 
+def string_table(volts, main_ohm, replica_ohm=1.0e6):
+    """Main string's sweep with the replica carrying the same voltages at its own value."""
+    return {"vab": volts, "iab": [v / main_ohm for v in volts],
+            "vrep": volts, "irep": [v / replica_ohm for v in volts]}
+
+
 def test_resistor_drift_in_both_directions(tmp_path):
-    volts = [0.005 * step for step in range(23)]
-    write_table(str(tmp_path / "pseudor_27.dat"), {"vab": volts, "iab": [v / 1.0e6 for v in volts]})
-    write_table(str(tmp_path / "pseudor.dat"), {"vab": volts, "iab": [v / 1.01e6 for v in volts]})
+    volts = [0.005 * step for step in range(1, 23)]
+    write_table(str(tmp_path / "pseudor_27.dat"), string_table(volts, 1.0e6))
+    write_table(str(tmp_path / "pseudor.dat"), string_table(volts, 1.01e6))
     assert measure.resistor_files(str(tmp_path))["pr_drift_pct"] == pytest.approx(1.0, rel=1e-6)
-    write_table(str(tmp_path / "pseudor.dat"), {"vab": volts, "iab": [v / 0.98e6 for v in volts]})
+    write_table(str(tmp_path / "pseudor.dat"), string_table(volts, 0.98e6))
     assert measure.resistor_files(str(tmp_path))["pr_drift_pct"] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_resistor_drift_needs_its_reference(tmp_path):
-    volts = [0.005 * step for step in range(23)]
+    volts = [0.005 * step for step in range(1, 23)]
+    write_table(str(tmp_path / "pseudor.dat"), string_table(volts, 1.0e6))
+    with pytest.raises(measure.MeasureError):
+        measure.resistor_files(str(tmp_path))
+
+
+def test_tracking_sign_and_size(tmp_path):
+    volts = [0.005 * step for step in range(1, 23)]
+    write_table(str(tmp_path / "pseudor_27.dat"), string_table(volts, 1.0e6))
+    write_table(str(tmp_path / "pseudor.dat"), string_table(volts, 1.02e6, 1.0e6))
+    figures = measure.resistor_files(str(tmp_path))
+    assert figures["pr_replica_mohm"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["pr_track_pct"] == pytest.approx(2.0, rel=1e-6)
+    write_table(str(tmp_path / "pseudor.dat"), string_table(volts, 1.0e6, 1.04e6))
+    assert measure.resistor_files(str(tmp_path))["pr_track_pct"] == pytest.approx(-3.846, rel=1e-3)
+
+
+def test_tracking_needs_the_replica(tmp_path):
+    volts = [0.005 * step for step in range(1, 23)]
+    write_table(str(tmp_path / "pseudor_27.dat"), string_table(volts, 1.0e6))
     write_table(str(tmp_path / "pseudor.dat"), {"vab": volts, "iab": [v / 1.0e6 for v in volts]})
+    with pytest.raises(measure.MeasureError):
+        measure.resistor_files(str(tmp_path))
+    write_table(str(tmp_path / "pseudor.dat"), string_table(volts, 1.0e6, -1.0e6))
     with pytest.raises(measure.MeasureError):
         measure.resistor_files(str(tmp_path))
 
@@ -239,11 +267,12 @@ def write_loop(folder, loop, mode, point, pole):
     write_table(stem + "_i.dat", {"frequency": frequency, "ir": [v.real for v in iy], "ii": [v.imag for v in iy]})
 
 
-def write_all_loops(folder, worst_point):
-    for loop in ("sub", "vi", "ref", "servo"):
-        for mode in ("normal", "test"):
-            for point in (820, 870, 920):
-                write_loop(folder, loop, mode, point, 1e5 if point == worst_point else 1e6)
+def write_all_loops(folder, worst_point, worst_mode="normal"):
+    for loop, (_, modes) in measure.LOOPS.items():
+        for mode in modes:
+            for point in measure.POINTS:
+                worst = point == worst_point and mode == worst_mode
+                write_loop(folder, loop, mode, point, 1e5 if worst else 1e6)
 
 
 @pytest.mark.parametrize("worst_point", [820, 920])
@@ -254,9 +283,16 @@ def test_stability_takes_the_worst_point(tmp_path, worst_point):
         assert figures[name] == pytest.approx(51.83, abs=0.2)
 
 
+def test_stability_takes_the_worst_atest_selection(tmp_path):
+    write_all_loops(str(tmp_path), 870, worst_mode="vrefi")
+    figures = measure.stability_figures(str(tmp_path))
+    assert figures["pm_ref_deg"] == pytest.approx(51.83, abs=0.2)
+    assert figures["pm_sub_deg"] > 80
+
+
 def test_stability_refuses_a_missing_run(tmp_path):
     write_all_loops(str(tmp_path), 870)
-    os.remove(tmp_path / "stability_servo_test_920_i.dat")
+    os.remove(tmp_path / "stability_sub_mon_920_i.dat")
     with pytest.raises(measure.MeasureError):
         measure.stability_figures(str(tmp_path))
 
@@ -286,3 +322,26 @@ def test_command_fails_without_the_grounded_sweep(tmp_path, monkeypatch):
     write_table(str(tmp_path / "transfer.dat"), {"v-sweep": VIN, "iout": [1e-6 * (v - 0.81) for v in VIN]})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "transfer"]) == 1
+
+
+# V-TO-I STAGE
+
+def test_vi_straight_line():
+    step = [0.01 + 0.005 * k for k in range(21)]
+    figures = measure.vi_figures(step, [1e-6 * v for v in step])
+    assert figures["inl_na"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gain"] == pytest.approx(1.0)
+
+
+def test_vi_nonlinearity_of_a_bump():
+    step = [0.01 + 0.005 * k for k in range(21)]
+    current = [1e-6 * v for v in step]
+    current[10] += 2e-9
+    figures = measure.vi_figures(step, current)
+    assert 1.8 < figures["inl_na"] < 2.0
+
+
+def test_vi_refuses_a_falling_output():
+    step = [0.01 + 0.005 * k for k in range(21)]
+    with pytest.raises(measure.MeasureError):
+        measure.vi_figures(step, [-1e-6 * v for v in step])

@@ -32,3 +32,62 @@ def test_code_sources_set_each_bit():
     assert lines == ["RT5 high t5 50", "RT4 0 t4 50", "RT3 0 t3 50",
                      "RT2 high t2 50", "RT1 0 t1 50", "RT0 high t0 50"]
     assert bench.code_sources(26).splitlines()[0] == "RT5 0 t5 50"
+
+
+# SUPPLY CHANGE
+
+def line(gain, offset=0.0):
+    vin = [0.82, 0.92]
+    return vin, [gain * (v - 0.81) + offset for v in vin]
+
+
+def test_supply_change_known_answer():
+    low = line(0.99e-6)
+    high = line(1.01e-6, offset=2e-9)
+    assert measure.supply_change(*low, *high) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_supply_change_in_both_orders():
+    low, high = line(0.99e-6), line(1.004e-6)
+    assert measure.supply_change(*low, *high) == pytest.approx(1.4, abs=1e-6)
+    assert measure.supply_change(*high, *low) == pytest.approx(1.4, abs=1e-6)
+
+
+def test_supply_change_refuses_a_falling_output():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_change(*line(1e-6), *line(-1e-6))
+
+
+def test_supply_change_refuses_a_short_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_change([0.82], [1e-8], *line(1e-6))
+
+
+# SAME MISMATCH IN BOTH DECKS
+
+def test_witness_read_from_the_log(tmp_path):
+    (tmp_path / "trimmed.log").write_text("Circuit: x\nwitness_mv = 4.123400e+02\nDone\n")
+    assert bench.read_witness(str(tmp_path), "trimmed") == pytest.approx(412.34)
+
+
+@pytest.mark.parametrize("text", ["Circuit: x\nDone\n", "witness_mv = 1\nwitness_mv = 2\n", "witness_mv = nan?\n"])
+def test_witness_missing_doubled_or_garbled_fails(tmp_path, text):
+    (tmp_path / "trimmed.log").write_text(text)
+    with pytest.raises((measure.MeasureError, ValueError)):
+        bench.read_witness(str(tmp_path), "trimmed")
+
+
+def test_same_draw_passes_equal_thresholds():
+    bench.same_draw(412.3456, 412.3456)
+
+
+@pytest.mark.parametrize("first, second", [(412.30, 412.35), (412.35, 412.30)])
+def test_same_draw_refuses_another_draw(first, second):
+    with pytest.raises(measure.MeasureError):
+        bench.same_draw(first, second)
+
+
+def test_supply_sweeps_run_at_27_c_and_both_supplies():
+    text = bench.supply_sweeps()
+    assert "alterparam vdd=1.62" in text and "alterparam vdd=1.98" in text
+    assert text.count("option temp=27") == 2

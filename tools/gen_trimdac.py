@@ -15,9 +15,12 @@ def geometry(width):
     return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 
-def unit(name, drain, reason):
-    return (f"{name} {drain} IIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 {geometry(2)}"
-            f"   $ {reason}")
+def unit(name, drain, reason, cascode_reason="same as XD1C"):
+    """A unit and the wide device under it that holds its drain, both on IIN."""
+    return (f"{name} {name}M IIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 {geometry(2)}"
+            f"   $ {reason}\n"
+            f"{name}C {drain} IIN {name}M VDD sky130_fd_pr__pfet_01v8 w=2 l=1 {geometry(2)}"
+            f"   $ {cascode_reason}")
 
 
 def netlist():
@@ -28,8 +31,11 @@ def netlist():
         "* REFERENCE DIODE",
     ]
     for index in range(1, BASE_UNITS + 1):
-        reason = "64 units share IIN, so each carries IIN/64" if index == 1 else "same as XD1"
-        lines.append(unit(f"XD{index}", "IIN", reason))
+        if index == 1:
+            lines.append(unit("XD1", "IIN", "64 units share IIN, so each carries IIN/64",
+                              "self-cascode, 8 times the unit's W/L, so the copies do not follow VDD"))
+        else:
+            lines.append(unit(f"XD{index}", "IIN", "same as XD1"))
 
     lines += ["", "* BASE UNITS"]
     for index in range(1, BASE_UNITS + 1):

@@ -1,0 +1,214 @@
+from devices import (PAD, Row, label, li_to_met1, li_to_met2, met1_to_met2, met2_to_met3,
+                     met3_to_met4, mim, rect, res_high_po, tap_ring, wire)
+
+NAME = "orcvi_ota2"
+
+# Bias row: every unit is nfet_01v8 w=2 l=4 on IBIAS. Units share their sources, so each inner
+# drain serves a pair; XMT and XMB5 take the two single drains at the ends.
+BIAS = [
+    ("dummy", 1), ("XMT", 4), ("XMS1", 4), ("XMS2", 4), ("XMB1", 4), ("XMB2", 4),
+    ("XMS3", 4), ("XMS4", 4), ("XMS5", 4), ("XMS6", 4), ("XMB3", 4), ("XMB4", 4),
+    ("XMS7", 4), ("XMS8", 4), ("XMS9", 4), ("XMS10", 4), ("XMB5", 4), ("dummy", 1),
+]
+BIAS_NETS = ["TAIL", "TAIL", "VSS", "OUT", "VSS", "IBIAS", "VSS", "OUT", "VSS", "OUT", "VSS",
+             "IBIAS", "VSS", "OUT", "VSS", "OUT", "VSS", "IBIAS", "IBIAS"]
+
+# Input pair in common centroid, A A B B B B A A, with TAIL on every source and at both ends
+PAIR = [("dummy", 1)] + [("XM1", 5)] * 2 + [("XM2", 5)] * 4 + [("XM1", 5)] * 2 + [("dummy", 1)]
+PAIR_NETS = ["TAIL", "TAIL", "X", "TAIL", "Y", "TAIL", "Y", "TAIL", "X", "TAIL", "TAIL"]
+
+# Loads in two rows, crossed: XM3 XM4 over XM4 XM3. Each dummy joins the drain beside it.
+LOAD_LENGTHS = [1, 20, 20, 1]
+LOWER_NETS = ["X", "X", "VDD", "Y", "Y"]
+UPPER_NETS = ["Y", "Y", "VDD", "X", "X"]
+
+# Second stage, four fingers with VDD at both ends
+STAGE_NETS = ["VDD", "OUT", "VDD", "OUT", "VDD"]
+
+SEGMENTS = 5          # XRZ, res_high_po w=0.69, 5 x 50 um in series
+SEGMENT = 50.0
+SEGMENT_PITCH = 1.2   # rpm shared, poly 0.51 apart
+PITCH = 0.55          # met2 tracks
+WIDTH = 0.32
+
+
+def rise(cell, row, nets, tracks, skip=()):
+    """Each listed diffusion goes up or down in met1 to the met2 track of its net."""
+    middle = row.y + row.width / 2
+    for index, net in enumerate(nets):
+        if net in tracks and index not in skip:
+            x = row.centre(index)
+            wire(cell, "met1", [(x, middle), (x, tracks[net])], 0.29)
+            met1_to_met2(cell, x, tracks[net])
+
+
+def track(cell, y, xs, width=WIDTH):
+    wire(cell, "met2", [(min(xs), y), (max(xs), y)], width)
+
+
+def xs_of(row, nets, net):
+    return [row.centre(i) for i, n in enumerate(nets) if n == net]
+
+
+def draw(layout):
+    cell = layout.create_cell(NAME)
+
+    # COMPENSATION RESISTOR
+    # Segment 0 carries Y at its left end, the last carries Z at its right end.
+    pads = [res_high_po(cell, 0, k * SEGMENT_PITCH, 0.69, SEGMENT) for k in range(SEGMENTS)]
+    for k in range(SEGMENTS - 1):
+        end = 1 if k % 2 == 0 else 0
+        x = pads[k][end][0]
+        rect(cell, "met1", x - 0.4, pads[k][end][1], x + 0.4, pads[k + 1][end][1])
+    y_pad = pads[0][0]
+    z_pad = pads[-1][1]
+    res_top = (SEGMENTS - 1) * SEGMENT_PITCH + 0.635
+
+    # BIAS ROW
+    vss_y = res_top + 1.6
+    bias = Row(cell, "n", 0, vss_y + 1.305, 2, [length for _, length in BIAS])
+    units = [i for i in range(len(BIAS)) if i > 0]
+    ibias_y = bias.strap(units, "below", [bias.gate_centre(g) for g in units])
+    bias_tracks = {"OUT": bias.top + 1.2, "IBIAS": bias.top + 1.2 + PITCH, "TAIL": bias.top + 1.2 + 2 * PITCH}
+    rise(cell, bias, BIAS_NETS, bias_tracks)
+    rise(cell, bias, BIAS_NETS, {"VSS": vss_y})
+
+    # The left dummy joins TAIL, the right one is on the IBIAS strap.
+    x, y = bias.gate_contact(0, "above")
+    li_to_met1(cell, x, y)
+    wire(cell, "met1", [(x, y), (x, bias_tracks["TAIL"])], PAD)
+    met1_to_met2(cell, x, bias_tracks["TAIL"])
+
+    # The strap reaches IBIAS in met1 over XMB1's gate.
+    x = bias.gate_centre([d for d, _ in BIAS].index("XMB1"))
+    li_to_met1(cell, x, ibias_y)
+    wire(cell, "met1", [(x, ibias_y), (x, bias_tracks["IBIAS"])], PAD)
+    met1_to_met2(cell, x, bias_tracks["IBIAS"])
+
+    # INPUT PAIR
+    inn_y = bias_tracks["TAIL"] + 0.6
+    pair = Row(cell, "n", 1.0, inn_y + 0.505, 5, [length for _, length in PAIR], lvt=True)
+    side_a = [i for i, (d, _) in enumerate(PAIR) if d == "XM1"]
+    side_b = [i for i, (d, _) in enumerate(PAIR) if d == "XM2"]
+    pair.strap(side_a, "below", [pair.gate_centre(g) for g in side_a])
+    inp_y = pair.strap(side_b, "above", [pair.gate_centre(g) for g in side_b])
+    pair_tracks = {"X": inp_y + 0.6, "Y": inp_y + 0.6 + PITCH}
+    rise(cell, pair, PAIR_NETS, pair_tracks)
+    rise(cell, pair, PAIR_NETS, {"TAIL": bias_tracks["TAIL"]})
+    for index in (0, len(PAIR) - 1):
+        x, y = pair.gate_contact(index, "below")
+        li_to_met1(cell, x, y)
+        wire(cell, "met1", [(x, y), (x, bias_tracks["TAIL"])], PAD)
+        met1_to_met2(cell, x, bias_tracks["TAIL"])
+    inn_x = pair.gate_centre(side_a[0])
+    inp_x = pair.gate_centre(side_b[0])
+    li_to_met2(cell, inn_x, inn_y)
+    li_to_met2(cell, inp_x, inp_y)
+
+    tail_xs = xs_of(bias, BIAS_NETS, "TAIL") + xs_of(pair, PAIR_NETS, "TAIL")
+    track(cell, bias_tracks["TAIL"], tail_xs)
+    track(cell, bias_tracks["IBIAS"], xs_of(bias, BIAS_NETS, "IBIAS"))
+
+    p_ring = (-3.4, -1.76, bias.right + 1.09, pair_tracks["Y"] + 1.05)
+
+    # LOADS AND SECOND STAGE
+    n_bottom = p_ring[3] + 0.6
+    lower_tracks = {"X": n_bottom + 1.2, "Y": n_bottom + 1.2 + PITCH}
+    lower = Row(cell, "p", 1.0, lower_tracks["Y"] + 1.2, 2, LOAD_LENGTHS)
+    upper = Row(cell, "p", 1.0, lower.top + 1.01, 2, LOAD_LENGTHS)
+    upper_tracks = {"X": upper.top + 1.2, "Y": upper.top + 1.2 + PITCH}
+
+    # The rows' gate straps meet in one poly bar on X, tied to XM3's drain by li.
+    bar_y = lower.strap([1, 2], "above", [lower.gate_centre(1), lower.gate_centre(2)])
+    upper.strap([1, 2], "below", [upper.gate_centre(1), upper.gate_centre(2)])
+    x = lower.centre(1)
+    rect(cell, "li", x - 0.085, lower.top - 0.1, x + 0.085, bar_y + 0.085)
+    rect(cell, "li", x - 0.085, bar_y - 0.085, lower.gate_centre(1), bar_y + 0.085)
+
+    rise(cell, lower, LOWER_NETS, lower_tracks)
+    rise(cell, upper, UPPER_NETS, upper_tracks)
+    for row, nets, side, tracks in ((lower, LOWER_NETS, "below", lower_tracks),
+                                    (upper, UPPER_NETS, "above", upper_tracks)):
+        for gate, diffusion in ((0, 0), (3, 4)):
+            net = nets[diffusion]
+            x, y = row.gate_contact(gate, side)
+            li_to_met1(cell, x, y)
+            wire(cell, "met1", [(x, y), (x, tracks[net])], PAD)
+            met1_to_met2(cell, x, tracks[net])
+
+    stage = Row(cell, "p", lower.right + 2.0, lower.y, 4, [4, 4, 4, 4])
+    stage_gate_y = stage.strap([0, 1, 2, 3], "above", [stage.gate_centre(g) for g in range(4)])
+    out_y = lower_tracks["X"]
+    rise(cell, stage, STAGE_NETS, {"OUT": out_y})
+    x = stage.gate_centre(0)
+    li_to_met1(cell, x, stage_gate_y)
+    wire(cell, "met1", [(x, stage_gate_y), (x, upper_tracks["Y"])], PAD)
+    met1_to_met2(cell, x, upper_tracks["Y"])
+
+    n_ring = (-0.09, n_bottom, stage.right + 1.09, upper_tracks["Y"] + 1.05)
+
+    # VDD strips drop to the ring's lower side.
+    for row, nets in ((lower, LOWER_NETS), (stage, STAGE_NETS)):
+        for x in xs_of(row, nets, "VDD"):
+            rect(cell, "met1", x - 0.145, n_ring[1] + 0.1, x + 0.145, row.y + 0.3)
+    x = upper.centre(UPPER_NETS.index("VDD"))
+    rect(cell, "met1", x - 0.145, upper.top - 0.3, x + 0.145, n_ring[3] - 0.1)
+
+    tap_ring(cell, "n", *n_ring)
+
+    # VSS track to both sides of the ring
+    vss_xs = xs_of(bias, BIAS_NETS, "VSS") + [p_ring[0] + 0.145, p_ring[2] - 0.145]
+    track(cell, vss_y, vss_xs)
+    for x in (p_ring[0] + 0.145, p_ring[2] - 0.145):
+        met1_to_met2(cell, x, vss_y)
+    tap_ring(cell, "p", *p_ring)
+
+    # X AND Y COLUMNS, MET3
+    x_column = -2.0
+    y_column = y_pad[0]
+    for y in (pair_tracks["X"], lower_tracks["X"], upper_tracks["X"]):
+        met2_to_met3(cell, x_column, y)
+    wire(cell, "met3", [(x_column, pair_tracks["X"]), (x_column, upper_tracks["X"])], 0.4)
+    met1_to_met2(cell, y_pad[0], y_pad[1])
+    for y in (y_pad[1], pair_tracks["Y"], lower_tracks["Y"], upper_tracks["Y"]):
+        met2_to_met3(cell, y_column, y)
+    wire(cell, "met3", [(y_column, y_pad[1]), (y_column, upper_tracks["Y"])], 0.4)
+
+    track(cell, pair_tracks["X"], xs_of(pair, PAIR_NETS, "X") + [x_column])
+    track(cell, pair_tracks["Y"], xs_of(pair, PAIR_NETS, "Y") + [y_column])
+    for row, nets, tracks in ((lower, LOWER_NETS, lower_tracks), (upper, UPPER_NETS, upper_tracks)):
+        dummies = [row.gate_centre(0), row.gate_centre(3)]
+        track(cell, tracks["X"], xs_of(row, nets, "X") + dummies + [x_column])
+        track(cell, tracks["Y"], xs_of(row, nets, "Y") + dummies + [y_column])
+    track(cell, upper_tracks["Y"], [upper.centre(4), stage.gate_centre(0)])
+
+    # COMPENSATION CAPACITOR
+    # Z is the met4 top plate; the met3 bottom plate is OUT and grows a column to the left
+    # that takes both OUT tracks.
+    cap_x = max(p_ring[2], n_ring[2]) + 3.0
+    cap_y = z_pad[1] - 2.0
+    mim(cell, cap_x, cap_y, 30, 30)
+    out_x = cap_x - 0.9
+    rect(cell, "met3", cap_x - 1.3, cap_y - 0.14, cap_x, cap_y + 30.14)
+    for y in (bias_tracks["OUT"], out_y):
+        met2_to_met3(cell, out_x, y)
+    track(cell, bias_tracks["OUT"], xs_of(bias, BIAS_NETS, "OUT") + [out_x])
+    track(cell, out_y, xs_of(stage, STAGE_NETS, "OUT") + [out_x])
+
+    met1_to_met2(cell, *z_pad)
+    met2_to_met3(cell, *z_pad)
+    met3_to_met4(cell, *z_pad)
+    wire(cell, "met4", [z_pad, (cap_x + 1.0, z_pad[1])], 0.6)
+
+    # PORTS
+    port_x = p_ring[0] - 0.4
+    track(cell, inn_y, [port_x, inn_x])
+    track(cell, inp_y, [port_x, inp_x])
+    track(cell, bias_tracks["IBIAS"], [port_x, bias.centre(0)])
+    label(cell, "met2", "INN", port_x, inn_y)
+    label(cell, "met2", "INP", port_x, inp_y)
+    label(cell, "met2", "IBIAS", port_x, bias_tracks["IBIAS"])
+    label(cell, "met1", "VDD", n_ring[0] + 0.145, n_ring[3] - 0.145)
+    label(cell, "met1", "VSS", p_ring[0] + 0.145, p_ring[1] + 0.145)
+    label(cell, "met3", "OUT", out_x, cap_y + 15.0)
+    return cell

@@ -1,0 +1,44 @@
+import os
+import sys
+
+import importlib
+
+import klayout.db as db
+
+OUT = os.path.join("build", "gds")
+GAP = 10.0    # between leaves in the top cell
+
+# Leaves left to right, each drawn by the module of its own name
+LEAVES = ["orcvi_ota2", "orcvi_pseudor", "orcvi_mirror"]
+
+
+def write(layout, cell, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("orcvi_vi")
+
+    x = 0.0
+    for name in LEAVES:
+        cell = importlib.import_module(name).draw(layout)
+        if cell.name != name:
+            raise SystemExit(f"leaf {name} drew a cell named {cell.name}")
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
+        write(layout, cell, os.path.join(OUT, f"{name}.gds"))
+        x += box.width() + GAP
+
+    write(layout, top, os.path.join(OUT, "orcvi_vi.gds"))
+    print(f"wrote {OUT}/orcvi_vi.gds with {', '.join(LEAVES)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
