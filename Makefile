@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcvi.toml
 
-.PHONY: all build setup test tap pytest sim layout clean
+.PHONY: all build setup test tap pytest sim layout crossings clean
 
 all: build
 
@@ -27,6 +27,10 @@ sim: setup build layout
 
 layout:
 	"$${PYTHON_EXE:-python3}" layout/orcvi_vi.py
+
+# Outside CI: each block's shortest bench at the crossings of the ranges
+crossings: setup layout
+	signoff run tests/crossings.toml --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -34,8 +34,9 @@ print vsub_mv nodea_mv
 * VFORCE GROUNDED
 * No tester drives VFORCE in the product, so the pin may be grounded. Its divider then draws
 * 0.7 uA out of VREFI, which the reference buffer must source.
+* Only the 870 mV point is read, and each point here steps gmin, so the sweep is coarse.
 alter VFORCES dc=0
-dc VSENSE 0.82 0.92 0.005
+dc VSENSE 0.82 0.92 0.05
 let iout = i(VLOAD)
 wrdata transfer_grounded.dat iout
 .endc

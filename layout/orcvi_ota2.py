@@ -87,7 +87,7 @@ def draw(layout):
 
     # INPUT PAIR
     inn_y = bias_tracks["TAIL"] + 0.6
-    pair = Row(cell, "n", 1.0, inn_y + 0.505, 5, [length for _, length in PAIR], lvt=True)
+    pair = Row(cell, "n", 3.0, inn_y + 0.505, 5, [length for _, length in PAIR], lvt=True)
     side_a = [i for i, (d, _) in enumerate(PAIR) if d == "XM1"]
     side_b = [i for i, (d, _) in enumerate(PAIR) if d == "XM2"]
     pair.strap(side_a, "below", [pair.gate_centre(g) for g in side_a])
@@ -180,7 +180,7 @@ def draw(layout):
         dummies = [row.gate_centre(0), row.gate_centre(3)]
         track(cell, tracks["X"], xs_of(row, nets, "X") + dummies + [x_column])
         track(cell, tracks["Y"], xs_of(row, nets, "Y") + dummies + [y_column])
-    track(cell, upper_tracks["Y"], [upper.centre(4), stage.gate_centre(0)])
+    track(cell, upper_tracks["Y"], [upper.gate_centre(3), stage.gate_centre(0)])
 
     # COMPENSATION CAPACITOR
     # Z is the met4 top plate; the met3 bottom plate is OUT and grows a column to the left
@@ -198,13 +198,14 @@ def draw(layout):
     met1_to_met2(cell, *z_pad)
     met2_to_met3(cell, *z_pad)
     met3_to_met4(cell, *z_pad)
+    rect(cell, "met3", z_pad[0] - 0.3, z_pad[1] - 0.3, z_pad[0] + 0.3, z_pad[1] + 0.3)
     wire(cell, "met4", [z_pad, (cap_x + 1.0, z_pad[1])], 0.6)
 
     # PORTS
     port_x = p_ring[0] - 0.4
     track(cell, inn_y, [port_x, inn_x])
     track(cell, inp_y, [port_x, inp_x])
-    track(cell, bias_tracks["IBIAS"], [port_x, bias.centre(0)])
+    track(cell, bias_tracks["IBIAS"], [port_x, bias.centre(BIAS_NETS.index("IBIAS"))])
     label(cell, "met2", "INN", port_x, inn_y)
     label(cell, "met2", "INP", port_x, inp_y)
     label(cell, "met2", "IBIAS", port_x, bias_tracks["IBIAS"])

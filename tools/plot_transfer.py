@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Plot the transfer at tt, ss_cold and ff_hot from a sign-off run's transfer data."""
+import os
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+PNG = os.path.join("doc", "transfer.png")
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return result.stdout.strip() or "no commit"
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: plot_transfer.py RUN_FOLDER (for example build/signoff/orcvi)")
+    run = argv[1]
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "transfer", corner, "transfer.dat")
+        columns = measure.read_table(path)
+        vin = [v * 1e3 for v in measure.column(columns, "v-sweep")]
+        iout = [i * 1e9 for i in measure.column(columns, "iout")]
+        axes.plot(vin, iout, label=corner)
+    axes.plot([820, 920], [10, 110], color="grey", linestyle=":", label="1 uA/V from 810 mV")
+    axes.set_xlabel("VIN (mV)")
+    axes.set_ylabel("IOUT (nA)")
+    axes.set_title("Transfer at code 32, before trim", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, f"signoff run, {run}, at {commit()}", fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    os.makedirs(os.path.dirname(PNG), exist_ok=True)
+    figure.savefig(PNG)
+    print(f"wrote {PNG} from {run}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
