@@ -6,7 +6,10 @@ import sys
 P = dict(
     wc=4, lc=16,           # cells
     wf=8, lf=8,            # followers
-    ws=1, ls=20,         # follower sources
+    wd=1, ld=8,            # diodes
+    ws=1, ls=20,           # servo-set sources
+    wq=2, lq=16, nq=2,     # fixed follower sources and their diode
+    wh=1, lh=8,            # shunts
     lavg=2120,             # averager segment
     wi=8, li=8,            # servo pair
     wl=1, ll=20,         # servo load
@@ -43,6 +46,8 @@ line(".subckt orcvi_pseudor VDD VSS A B ICTRL IVX IBIAS SERVO VC")
 
 line("* BIAS")
 line(fet("XMB", "IBIAS", "IBIAS", "VSS", "VSS", NR, 2, 4, "250 nA reference"))
+line(fet("XNB", "PB", "IBIAS", "VSS", "VSS", NR, 2, 4, "250 nA copy for the followers' sources"))
+line(fet("XPB", "PB", "PB", "VDD", "VDD", PR, P["wq"] * P["nq"], P["lq"], f"{P['nq']:g} times a follower source, so each gets {250 / P['nq']:.0f} nA"))
 
 # p-well island of a cell: two gates on one diffusion, the well's margin on every side
 diffusion = 2 * P["lc"] + 3 * 0.58
@@ -83,16 +88,28 @@ for s, nodes in strings:
     line("")
     line(f"* {'MAIN' if main else 'REPLICA'} GATE DRIVES")
     if main:
-        line("* One follower for each string node serves the cells on both sides of it. Its n-well is")
-        line("* tied to its source, so its VSG does not move with the node.")
+        line("* One drive for each string node serves the cells on both sides of it. The follower is")
+        line("* a flipped voltage follower: its drain current is the fixed source XQ, and the shunt XH")
+        line("* takes the servo's current from the diodes, so the follower's VGS does not depend on it.")
+        line("* Follower and diodes share one island with its p-well on the follower's source.")
     for j, x in enumerate(nodes):
-        t = f"T{s}{j}"
-        why = same("fol", f"VSG at a fixed current sets the gate above the node; {P['wf'] * P['lf']:g} um2 for matching")
+        t, u, v, d = f"T{s}{j}", f"U{s}{j}", f"S{s}{j}", f"D{s}{j}"
+        why = same("fol", f"{P['wf'] * P['lf']:g} um2 for matching, its VGS at a fixed current is subtracted")
         first.setdefault("fol", f"XF{s}{j}")
-        line(fet(f"XF{s}{j}", "VSS", x, t, t, PR, P["wf"], P["lf"], why))
-        why = same("src", f"long pfet_01v8 in strong inversion, so its current matches its neighbours'")
+        line(fet(f"XF{s}{j}", d, x, v, v, NL, P["wf"], P["lf"], why))
+        why = same("dio", f"two diodes less the follower leave one lvt VGS, which tracks the cells")
+        first.setdefault("dio", f"XD{s}{j}A")
+        line(fet(f"XD{s}{j}A", t, t, u, v, NL, P["wd"], P["ld"], why))
+        line(fet(f"XD{s}{j}B", u, u, v, v, NL, P["wd"], P["ld"], f"same as {first['dio']}"))
+        why = same("src", f"servo-set current into the diodes, {P['ws'] * P['ls']:g} um2 of pfet_01v8 for matching")
         first.setdefault("src", f"XP{s}{j}")
         line(fet(f"XP{s}{j}", t, "VC", "VDD", "VDD", PR, P["ws"], P["ls"], why))
+        why = same("fix", f"fixed follower current, {P['wq'] * P['lq']:g} um2 of pfet_01v8 for matching")
+        first.setdefault("fix", f"XQ{s}{j}")
+        line(fet(f"XQ{s}{j}", d, "PB", "VDD", "VDD", PR, P["wq"], P["lq"], why))
+        why = same("shunt", "long nfet_01v8 so its VGS holds the follower's drain well above its source")
+        first.setdefault("shunt", f"XH{s}{j}")
+        line(fet(f"XH{s}{j}", v, d, "VSS", "VSS", NR, P["wh"], P["lh"], why))
     for k in range(3):
         g = f"G{s}{k+1}"
         why = same("avg", f"{P['lavg'] * 0.472:.0f} kohm keeps the averaging current small against the followers'")
