@@ -6,9 +6,9 @@ import sys
 P = dict(
     wc=4, lc=16,           # cells
     wf=8, lf=8,            # followers
-    wd=1, ld=8,            # diodes
-    ws=1, ls=20,           # servo-set sources
-    wq=2, lq=16, nq=2,     # fixed follower sources and their diode
+    wd=4, ld=8,            # diodes
+    ws=4, ls=20,           # servo-set sources
+    wq=2, lq=16, nq=3,     # fixed follower sources and their diode
     wh=1, lh=8,            # shunts
     lavg=2120,             # averager segment
     wi=8, li=8,            # servo pair
@@ -26,7 +26,7 @@ NL = "sky130_fd_pr__nfet_01v8_lvt"
 NR = "sky130_fd_pr__nfet_01v8"
 PR = "sky130_fd_pr__pfet_01v8"
 RH = "sky130_fd_pr__res_high_po"
-DW = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+DW = "orcvi_pw2dn"
 
 
 def geo(w):
@@ -83,7 +83,7 @@ for s, nodes in strings:
         line(fet(f"XM{s}{k+1}N", m, g, y, m, NL, P["wc"], P["lc"], f"same as {first['cell']}"))
         why = same("well", f"p-well {well_area:g} um2, {well_perimeter:g} um around")
         first.setdefault("well", f"XW{s}{k+1}")
-        line(f"XW{s}{k+1} {m} VDD {DW} area={well_area:g} perim={well_perimeter:g}   $ {why}")
+        line(f"XW{s}{k+1} {m} VDD {DW} area={well_area:g} pj={well_perimeter:g}   $ {why}")
 
     line("")
     line(f"* {'MAIN' if main else 'REPLICA'} GATE DRIVES")
@@ -144,6 +144,18 @@ line("CW2 ICTRL VSS 10f   $ wire load estimate, 80 um of met1 along the replica 
 line("CW3 VC VSS 20f   $ wire load estimate, 150 um of met1 to every source")
 line("CW4 B VSS 10f   $ wire load estimate, 80 um of met1")
 line(".ends orcvi_pseudor")
+line("")
+line("* An island's p-well to deep n-well junction. The kit's subcircuit for it divides a")
+line("* series resistance of 900e-12 by the area in um2, about 1e-12 ohm, and ngspice then gives")
+line("* currents quantised to 30 uA. This card holds the kit's junction figures without it, and")
+line("* scales the capacitance for the corner as the kit does.")
+line(".subckt orcvi_pw2dn PW DNW area=1 pj=1")
+line("D1 PW DNW pw2dn area={area} pj={pj}")
+line(".model pw2dn d level=3 tlevc=1 cj={0.00038945e-12*sw_func_pw_dnw_cj} mj=0.33982 pb=0.58758")
+line("+ cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008")
+line("+ tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 bv=16.38 ibv=0.00106")
+line("+ eg=1.17 xti=3 tref=30")
+line(".ends orcvi_pw2dn")
 
 text = "\n".join(out) + "\n"
 target = os.environ.get("PSEUDOR_OUT")
