@@ -96,7 +96,7 @@ Second review
      - Failing case
      - Fix
      - Covered by, state
-   * - R1
+   * - DR10
      - blocks conversion when a pin is grounded
      - A grounded VFORCE pin, or an unpowered sensor in test mode, draws about 0.7 uA out of
        VREFI through its divider, while the plan asked the reference buffer only to sink.
@@ -104,14 +104,14 @@ Second review
        NMOS sink carries the return current.
      - Project rows ``vforce_grounded`` (``transfer`` bench with VFORCE at 0 V) and
        ``vin_grounded`` (``testmode`` bench with VIN at 0 V).
-   * - R2
+   * - DR11
      - bench blind
      - The test-mode match row has no samples, so two nominal dividers read zero whatever their
        area.
      - A fixed-seed mismatch run of the test-to-normal difference at 920 mV, held at 0.5 nA at
        3 sigma.
      - Project row ``testmode_match_mismatch``.
-   * - R3
+   * - DR12
      - blocks never entering from glitched clocks
      - An even-length alternating key has one end bit equal to the idle level, so a 15-bit
        wrong frame plus a ringing edge that samples the idle low completes a 16-bit key.

@@ -98,8 +98,44 @@ PATH, which matches ngspice's library.
 Slow tail after the zero-current start
 --------------------------------------
 
-In the startup_zero bench at tt every node is within a few microvolts of the DC working point by
-330 us, yet IOUT stays about 1 nA above the DC value and only reaches it after several
-milliseconds. The figure is then 945 us, close to the 1,000 us limit, while the same deck
-without the simulator's HSPICE compatibility mode settles at 303 us. We have not found the
-cause yet, and the case is on the pending list.
+In the startup_zero bench at tt every node was within a few microvolts of the DC working point
+by 330 us, yet IOUT stayed about 1 nA above the DC value for several milliseconds, and the
+figure read 945 us against 1,000 us. The tail was trapezoidal ringing of the integrator on the
+high-impedance nodes, not a circuit state: with ``method=gear`` in every configuration's spice
+options the same deck settles with the nodes.
+
+Pseudo-resistor drives on a difference of currents
+--------------------------------------------------
+
+Each gate drive ran its follower on the difference of a 200 nA sink and the servo's source, so
+small-device mismatch was multiplied about six times in the follower's VGS; ten samples at
+ss_cold spread R from 0.88 to 1.31 MOhm. A first redesign made each drive a pfet_01v8 source
+follower on a fixed current. A pfet's VSG at that current is near 0.9 V, far more than the
+0.5 V that the cells need above their terminals, so the string's resistance stayed too high
+even with no servo current, the servo latched its output at VDD, and at 1.62 V the follower had
+no headroom. The drives are now flipped voltage followers: an nfet_01v8_lvt follower whose
+drain current is a fixed pfet source, with a shunt that takes the servo's current, and two
+nfet_01v8_lvt diodes on the servo's current above the follower's source. The gate sits one
+lvt VGS above the string node and tracks the cells.
+
+Averaging current against the drive diodes
+------------------------------------------
+
+With diodes of W/L 1/8 on 20 nA of servo current, each drive node had about 3.4 MOhm of
+impedance, while the averaging resistors between neighbouring drives carry up to 9 nA over
+110 mV. The drive nodes then followed the string nodes with a gain well under one, and the
+string's nonlinearity rose to 1.09 nA at tt, 27 C. Diodes of W/L 1/2 with sources four times as
+wide carry about 80 nA and bring it to 0.06 to 0.18 nA at tt, ss_cold and ff_hot (pseudor
+bench, schematic, 0, 27 and 70 C). The follower currents were lowered from 125 to 83 nA to keep
+the drives near the 3 uA budget.
+
+The kit's p-well to deep n-well diode in ngspice
+------------------------------------------------
+
+With the kit's subcircuit for the junction on each cell island, the pseudor bench gave a string
+interior near 0 V carrying 90 nA into VDD, and a lone diode's DC sweep gave currents in steps
+of 30 uA. The subcircuit divides a series resistance of 900e-12 by the area in um2, so about
+1e-12 ohm is left, and the solver loses the current in rounding. The islands use the kit's
+junction figures (saturation currents, capacitances and their corner scaling) on a card
+without the series resistor, inside the pseudo-resistor's netlist; at nanoamperes the resistor
+has no effect.

@@ -25,6 +25,7 @@ UPPER_NETS = ["Y", "Y", "VDD", "X", "X"]
 # Second stage, four fingers with VDD at both ends
 STAGE_NETS = ["VDD", "OUT", "VDD", "OUT", "VDD"]
 
+CAP = 42.4            # XCC, mim 42.4 x 42.4 um
 SEGMENTS = 5          # XRZ, res_high_po w=0.69, 5 x 50 um in series
 SEGMENT = 50.0
 SEGMENT_PITCH = 1.2   # rpm shared, poly 0.51 apart
@@ -187,9 +188,9 @@ def draw(layout):
     # that takes both OUT tracks.
     cap_x = max(p_ring[2], n_ring[2]) + 3.0
     cap_y = z_pad[1] - 2.0
-    mim(cell, cap_x, cap_y, 30, 30)
+    mim(cell, cap_x, cap_y, CAP, CAP)
     out_x = cap_x - 0.9
-    rect(cell, "met3", cap_x - 1.3, cap_y - 0.14, cap_x, cap_y + 30.14)
+    rect(cell, "met3", cap_x - 1.3, cap_y - 0.14, cap_x, cap_y + CAP + 0.14)
     for y in (bias_tracks["OUT"], out_y):
         met2_to_met3(cell, out_x, y)
     track(cell, bias_tracks["OUT"], xs_of(bias, BIAS_NETS, "OUT") + [out_x])

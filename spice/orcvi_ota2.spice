@@ -41,5 +41,5 @@ XMS10 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.29 as=0.29 pd=2.29 
 
 * COMPENSATION
 XRZ Y Z VSS sky130_fd_pr__res_high_po w=0.69 l=250   $ 120 kohm nulling resistor
-XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, crossing well under node A's pole at 110 nA
+XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4   $ 3.6 pF, crossing under the pole of node A with the string's gate loads at 110 nA
 .ends orcvi_ota2

@@ -15,7 +15,6 @@ P = dict(
     wl=1, ll=20,         # servo load
     wt=1.6, lt=4,          # servo tail
     ccw=90,                # compensation side
-    well=4,                # p-well margin around a cell's diffusion
 )
 
 # Design exploration can override the sizes without editing this file.
@@ -26,7 +25,6 @@ NL = "sky130_fd_pr__nfet_01v8_lvt"
 NR = "sky130_fd_pr__nfet_01v8"
 PR = "sky130_fd_pr__pfet_01v8"
 RH = "sky130_fd_pr__res_high_po"
-DW = "orcvi_pw2dn"
 
 
 def geo(w):
@@ -49,13 +47,6 @@ line(fet("XMB", "IBIAS", "IBIAS", "VSS", "VSS", NR, 2, 4, "250 nA reference"))
 line(fet("XNB", "PB", "IBIAS", "VSS", "VSS", NR, 2, 4, "250 nA copy for the followers' sources"))
 line(fet("XPB", "PB", "PB", "VDD", "VDD", PR, P["wq"] * P["nq"], P["lq"], f"{P['nq']:g} times a follower source, so each gets {250 / P['nq']:.0f} nA"))
 
-# p-well island of a cell: two gates on one diffusion, the well's margin on every side
-diffusion = 2 * P["lc"] + 3 * 0.58
-well_x = diffusion + 2 * P["well"]
-well_y = P["wc"] + 2 * P["well"]
-well_area = round(well_x * well_y, 1)
-well_perimeter = round(2 * (well_x + well_y), 1)
-
 strings = [("A", ["A", "NA1", "NA2", "B"]), ("R", ["ICTRL", "NR1", "NR2", "B"])]
 first = {}
 
@@ -72,8 +63,8 @@ for s, nodes in strings:
     line(f"* {'MAIN' if main else 'REPLICA'} STRING")
     if main:
         line("* Each cell stands in its own deep n-well with the p-well tied to the cell's common node, and")
-        line("* the deep n-well on VDD. The island's diode assumes one diffusion of two gates with a")
-        line(f"* {P['well']:g} um p-well margin and tap ring on every side, {well_x:.1f} x {well_y:.1f} um.")
+        line("* the deep n-well on VDD. The islands' junctions are not in this netlist: see the design")
+        line("* notes, section The p-well junctions of the islands.")
     for k in range(3):
         x, y = nodes[k], nodes[k + 1]
         m, g = f"M{s}{k+1}", f"G{s}{k+1}"
@@ -81,9 +72,6 @@ for s, nodes in strings:
         first.setdefault("cell", f"XM{s}{k+1}P")
         line(fet(f"XM{s}{k+1}P", x, g, m, m, NL, P["wc"], P["lc"], why))
         line(fet(f"XM{s}{k+1}N", m, g, y, m, NL, P["wc"], P["lc"], f"same as {first['cell']}"))
-        why = same("well", f"p-well {well_area:g} um2, {well_perimeter:g} um around")
-        first.setdefault("well", f"XW{s}{k+1}")
-        line(f"XW{s}{k+1} {m} VDD {DW} area={well_area:g} pj={well_perimeter:g}   $ {why}")
 
     line("")
     line(f"* {'MAIN' if main else 'REPLICA'} GATE DRIVES")
@@ -137,25 +125,7 @@ line("* COMPENSATION")
 area = P["ccw"] ** 2
 line(f"XCC SERVO VDD sky130_fd_pr__cap_mim_m3_1 w={P['ccw']:g} l={P['ccw']:g}   $ {area * 2 / 1000:.1f} pF dominant pole")
 
-line("")
-line("* WIRE LOAD ESTIMATES")
-line("CW1 A VSS 10f   $ wire load estimate, 80 um of met1 along the main string")
-line("CW2 ICTRL VSS 10f   $ wire load estimate, 80 um of met1 along the replica string")
-line("CW3 VC VSS 20f   $ wire load estimate, 150 um of met1 to every source")
-line("CW4 B VSS 10f   $ wire load estimate, 80 um of met1")
 line(".ends orcvi_pseudor")
-line("")
-line("* An island's p-well to deep n-well junction. The kit's subcircuit for it divides a")
-line("* series resistance of 900e-12 by the area in um2, about 1e-12 ohm, and ngspice then gives")
-line("* currents quantised to 30 uA. This card holds the kit's junction figures without it, and")
-line("* scales the capacitance for the corner as the kit does.")
-line(".subckt orcvi_pw2dn PW DNW area=1 pj=1")
-line("D1 PW DNW pw2dn area={area} pj={pj}")
-line(".model pw2dn d level=3 tlevc=1 cj={0.00038945e-12*sw_func_pw_dnw_cj} mj=0.33982 pb=0.58758")
-line("+ cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008")
-line("+ tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 bv=16.38 ibv=0.00106")
-line("+ eg=1.17 xti=3 tref=30")
-line(".ends orcvi_pw2dn")
 
 text = "\n".join(out) + "\n"
 target = os.environ.get("PSEUDOR_OUT")
