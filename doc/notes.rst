@@ -41,10 +41,14 @@ Residual drift of Vx over ICTRL
 
 The CTAT share in IVX cancels the linear term of Rx's temperature coefficient, but Vx/IDAC still
 bends up by about 0.3% at both 0 and 70 C against 27 C. About half comes from the resistor's
-second-order coefficient and half from the CTAT part divided by a PTAT current. Tuning the share
-only tilts the curve, so we left it at the balance point. The share is sized at tt, so at
-ss_cold the pseudo-resistor moves 0.71% between 0 and 27 C, over the 0.5% we hold it to. The
-row stays on the pending list.
+second-order coefficient and half from the CTAT part divided by a PTAT current. With the share
+sized at tt (XMCO 3.31 um), the pseudo-resistor moved 0.71% between 0 and 27 C at ss_cold, and
+after the cascoded copies and the new gate drives 0.82% at tt and 0.92% at ss_cold (pseudor
+bench, schematic). The curve is a bend plus a tilt, so the share was set for equal errors at 0
+and 70 C instead of for zero slope at 27 C. Three widths were run: XMCO 2.67 um gave 0.59% at
+0 C and 0.06% at 70 C at tt; 2.03 um gave 0.29% and 0.46% at tt but 0.53% at 70 C at ff_hot;
+2.2 um, with the PTAT units widened to 3.94 um to keep 1 MOhm at code 32, gives 0.36 and 0.37%
+at tt, 0.42 and 0.32% at ss_cold and 0.28 and 0.45% at ff_hot (0 and 70 C, nominal devices).
 
 Pseudo-resistor inversion level
 -------------------------------
@@ -139,3 +143,31 @@ of 30 uA. The subcircuit divides a series resistance of 900e-12 by the area in u
 junction figures (saturation currents, capacitances and their corner scaling) on a card
 without the series resistor, inside the pseudo-resistor's netlist; at nanoamperes the resistor
 has no effect.
+
+The p-well junctions of the islands
+-----------------------------------
+
+Each cell of the pseudo-resistor has its p-well in its own deep n-well island on VDD. The
+junction was first in the cell's schematic on the kit's figures, sized for islands of 500.9 um2
+and 107.5 um, about twice the drawn islands (237 um2 and 83.4 um). With it, the stability bench
+on the schematic gave a V-to-I margin of 65.6, 65.9 and 66.1 degrees and a servo margin of 62.7,
+65.0 and 67.9 degrees at ss_cold, tt and ff_hot (OTA2 with 3.6 pF of compensation). At tt the
+junctions cost the V-to-I loop about 4 degrees (51.2 degrees without them, 46.9 with them, both
+with the earlier 1.8 pF). The kit's card gives 0.79 pA of leakage per drawn island at 70 C and
+1 V of reverse bias, so six islands take 5 pA, 0.05% of the 10 nA floor.
+
+The junction could not stay in the drawn cell: LVS refuses an element that the layout does not
+draw, and Magic's extraction for the kit has no p-well to deep n-well diode. The drawn cell's
+netlist holds no junction, and the sign-off runs count the islands only through the extracted
+capacitance, about 35 fF from each cell's common node to VDD against about 90 fF for the
+junction at 1 V of reverse bias. The margins above, with the larger junctions, are the check
+that covers the difference.
+
+V-to-I margin with the string's gate loads
+------------------------------------------
+
+After the pseudo-resistor was redesigned, the V-to-I loop had 46.9 degrees at tt at 920 mV,
+where it crosses at 100 kHz. Each cell is now 64 um2 for matching, and its gate sits behind
+0.5 MOhm of averaging resistors, so the string's impedance at node A changes near the crossing.
+Halving the averaging resistors gave 47.6 degrees; doubling OTA2's compensation capacitor to
+3.6 pF gave 65.9 degrees at tt and 65.6 and 66.1 degrees at ss_cold and ff_hot.

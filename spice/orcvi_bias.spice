@@ -86,8 +86,8 @@ XMIDAC IDN NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 XMIDACC IDAC VCN IDN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, so the DAC's current does not follow VDD, lvt for headroom under the DAC's diodes at 1.62 V
 
 * VX CURRENT, PTAT PART
-XMVXA IVX PG VDD VDD sky130_fd_pr__pfet_01v8 w=3.65 l=8 ad=1.0585 as=1.0585 pd=7.88 ps=7.88   $ two units, width sets 1 MOhm at code 32 at tt
-XMVXB IVX PG VDD VDD sky130_fd_pr__pfet_01v8 w=3.65 l=8 ad=1.0585 as=1.0585 pd=7.88 ps=7.88   $ same as XMVXA
+XMVXA IVX PG VDD VDD sky130_fd_pr__pfet_01v8 w=3.94 l=8 ad=1.1426 as=1.1426 pd=8.46 ps=8.46   $ two units, width sets 1 MOhm at code 32 at tt
+XMVXB IVX PG VDD VDD sky130_fd_pr__pfet_01v8 w=3.94 l=8 ad=1.1426 as=1.1426 pd=8.46 ps=8.46   $ same as XMVXA
 
 * VX CURRENT, CTAT PART
 * The follower's gate is the pin CYG, which the parent ties to CY, so the loop can be opened
@@ -104,7 +104,7 @@ XMCZE CZ CZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 XMCZF CZ CZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XMCZA
 XMCZG CZ CZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XMCZA
 XMCZH CZ CZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XMCZA
-XMCO IVX CZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.31 l=8 ad=0.9599 as=0.9599 pd=7.2 ps=7.2   $ sets the CTAT share of IVX, width from runs at 0, 27 and 70 C
+XMCO IVX CZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ sets the CTAT share of IVX, width from runs at 0, 27 and 70 C
 XCCY CY VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 200 fF, dominant pole of the XMCB-XMCF loop
 
 * MONITOR
