@@ -119,3 +119,75 @@ Second review
        is low at the last edge before it and at the deciding edge.
      - ``tests/run_tap.sh``: truncated keys with an extra edge at either end, data high at
        the deciding edge, data high before the frame.
+
+
+Third review
+------------
+
+A reviewer read the netlists, benches and run outputs of the whole chain on the schematic and
+ran short simulations of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 30 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, state
+   * - DR13
+     - blocks trim range and gain error on real dies
+     - The main string did not track the replica: each gate drive ran its follower on the
+       difference of a 200 nA sink and the servo's source, so small-device mismatch was
+       multiplied about six times; 10 samples at ss_cold spread R from 0.88 to 1.31 MOhm.
+     - Flipped voltage followers on fixed pfet_01v8 sources, with a shunt for the servo's
+       current; cells of 64 um2 in moderate inversion; followers of 64 um2; pfet_01v8 sources
+       of 80 um2; a servo pair of 64 um2.
+     - Project rows ``pseudor_tracking`` (sigma of 20 samples at tt and ss_cold),
+       ``trim_range_mismatch`` and ``gain_error_mismatch`` (10 samples at ss_cold and ff_hot,
+       every sample); the trim bench prints one device's threshold from each of its two decks.
+       State: met: sigma 1.21% at tt and 1.45% at ss_cold; at least 11 codes left and at most 1.08% of gain error over the 20 samples (``signoff run signoff/orcvi.toml`` at the circuits of commit 8b7c3f0, three drawn leaves extracted).
+   * - DR14
+     - costs the 2% stretch, binds the 5% row with mismatch
+     - R followed the supply at 8.7%/V, because the copies that set ICTRL and IVX had drain
+       voltages that moved with VDD.
+     - Cascoded core, DAC units and DAC sink.
+     - Project row ``supply_gain_change`` (trim bench, gain change between 1.62 and 1.98 V at
+       27 C after the 1.80 V trim). State: met: 0.21% at most, at ff_hot (``signoff run signoff/orcvi.toml`` at the circuits of commit 8b7c3f0, three drawn leaves extracted).
+   * - DR15
+     - a figure made by the simulator
+     - The startup_zero tail was trapezoidal integration, not the circuit.
+     - ``method=gear`` in the spice options of every configuration.
+     - ``startup`` and ``startup_zero`` rows. State: met: startup_zero settles in 391 us at most, at ss_cold, and startup in 504 us (``signoff run signoff/orcvi.toml`` at the circuits of commit 8b7c3f0, three drawn leaves extracted).
+   * - DR16
+     - costs offset margin
+     - OTA2 carried most of the 2.51 mV offset sigma, and the comments beside the pairs stated
+       areas and sigmas that the sizes did not give.
+     - OTA2's pair of four 5/5 fingers a side and loads of two 2/20 fingers a side, in
+       common centroid; comments give what each size yields.
+     - ``offset_sigma`` row, 50 samples at tt, held by this review to 2.1 mV. State: met: 1.81 mV (``signoff run signoff/orcvi.toml`` at the circuits of commit 8b7c3f0, three drawn leaves extracted).
+   * - DR17
+     - loops never measured
+     - The stability bench selected ATEST on VSUB only, and the CTAT follower loop inside the
+       bias core had no loop-gain run.
+     - The bench also runs with ATEST on VREFI and on the bias monitor, and opens the CTAT loop
+       at the pin CYG; the worst of each loop is printed.
+     - ``stability`` bench, rows ``phase_margin_*`` and the project row ``phase_margin_ctat``
+       (55 degrees). State: met: CTAT loop 66.1 degrees at worst, every other loop 63.4 degrees or more (``signoff run signoff/orcvi.toml`` at the circuits of commit 8b7c3f0, three drawn leaves extracted).
+   * - DR18
+     - unmodelled load
+     - Each cell's p-well sits in a deep n-well island, a junction that the netlist did not
+       hold.
+     - The junction on the kit's figures in the schematic while the margins were checked; LVS
+       refuses it in the drawn cell, so the design notes say how it is counted.
+     - Stability bench on the schematic with the junctions at three corners (design notes,
+       The p-well junctions of the islands). State: checked on the schematic with the junctions; the drawn cell cannot hold them (see the design notes).
+   * - DR19
+     - enters test mode at power-up
+     - orcvi_tap has no power-on reset of its own, so test_mode can start set if rst_n is not
+       held low while VDD rises.
+     - rst_n from the chip's power-on reset, as an integration requirement in the datasheet; a
+       reset test that shows every output known after reset.
+     - Open: the Icarus reset test and the datasheet are not built yet (``logic_reset``,
+       ``datasheet`` in ``signoff/pending``).

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Plot the transfer at tt, ss_cold and ff_hot from a sign-off run's transfer data."""
+"""Plot the trimmed transfer at tt, ss_cold and ff_hot from a sign-off run's trim data.
+
+The trim bench reads each corner's code at 27 C and sweeps VIN at the trimmed code, at the
+corner's own temperature and supply.
+"""
 import os
 import subprocess
 import sys
@@ -27,7 +31,7 @@ def main(argv):
     run = argv[1]
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
     for corner in CORNERS:
-        path = os.path.join(run, "spec", "transfer", corner, "transfer.dat")
+        path = os.path.join(run, "spec", "trim", corner, "sweep.dat")
         columns = measure.read_table(path)
         vin = [v * 1e3 for v in measure.column(columns, "v-sweep")]
         iout = [i * 1e9 for i in measure.column(columns, "iout")]
@@ -35,7 +39,7 @@ def main(argv):
     axes.plot([820, 920], [10, 110], color="grey", linestyle=":", label="1 uA/V from 810 mV")
     axes.set_xlabel("VIN (mV)")
     axes.set_ylabel("IOUT (nA)")
-    axes.set_title("Transfer at code 32, before trim", fontsize=10)
+    axes.set_title("Transfer after trim", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.text(0.01, 0.01, f"signoff run, {run}, at {commit()}", fontsize=6, color="grey")

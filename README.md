@@ -24,45 +24,62 @@ ICTRL = 1 nA x (64 + code) at tt. A wide-swing cascode mirror copies the pass cu
 
 ## Results
 
-Figures from `signoff run signoff/orcvi.toml` (verdict SIGNOFF OPEN), on the schematic:
-transistors, kit resistors and capacitors, junction areas and estimated wire loads, before any
-layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with
-the temperature and supply sweeps that each row names.
+Figures from `signoff run signoff/orcvi.toml -j 8` on 2026-12-25, at the circuits of commit
+8b7c3f0. OTA2, the pseudo-resistor and the mirror ran from their extracted layouts (capacitance
+only); the other leaves ran from their schematics, which carry junction areas and wire-load
+estimates. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with
+the temperature and supply points that each row names. That run had no co-simulated logic built,
+so its three test-mode rows gave no value and it ended SIGNOFF FAIL; `.ci/run` builds the logic
+first. The test-mode figures below come from the last sign-off run of the chain on the schematic,
+before the layout.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
-| Output at 870 mV, code 32, before trim | 54 to 66 nA | 60.67 nA | tt |
-| Output at 870 mV after trim at 27 C | 54 to 66 nA | 59.20 to 61.07 nA | ff_hot |
-| Full-scale gain error after trim, 0 to 70 C and supply | at most 5% | 2.57% | ss_cold, 0 C, 1.62 V |
-| Gain error after trim (stretch) | at most 2% | 2.57%, missed | ss_cold, 0 C, 1.62 V |
-| Nonlinearity over 820 to 920 mV | at most 1 nA | 0.17 nA | ss_cold |
-| Output change for a load 0.3 to 0.6 V below VDD | at most 1 nA | 0.087 nA | ff_hot |
+| Output at 870 mV, code 32, before trim | 54 to 66 nA | 60.35 nA | tt |
+| Output at 870 mV after trim at 27 C | 54 to 66 nA | 59.88 to 60.35 nA | tt |
+| Full-scale gain error after trim, 0 to 70 C and supply | at most 5% | 0.90% | ss_cold, 0 C, 1.98 V |
+| Gain error after trim (stretch) | at most 2% | 0.90% | ss_cold, 0 C, 1.98 V |
+| Nonlinearity over 820 to 920 mV | at most 1 nA | 0.12 nA | ss_cold |
+| Output change for a load 0.3 to 0.6 V below VDD | at most 1 nA | 0.11 nA | ff_hot |
 | Trim codes left at either end | at least 4 | 19 | ff_hot |
 | Largest resistance step between codes | at most 3% | 1.56% | ff_hot |
-| Input-referred offset before trim, sigma of 50 samples | at most 3 mV | 2.51 mV | tt |
-| Supply current | at most 30 uA | 10.5 uA | tt |
-| Phase margin, subtractor / V-to-I / reference / servo | at least 55 deg | 63.6 / 74.4 / 65.2 / 74.7 deg | ff_hot, ff_hot, ff_hot, ss_cold |
-| Settling after a 10 us or 1 ms supply ramp | at most 1000 us | 400 us | ss_cold, 10 us ramp |
-| Settling from the zero-current bias state | at most 1000 us | 945 us | tt |
-| Test mode against normal mode at 920 mV | at most 0.5 nA | under 0.001 nA | every corner |
-| Same, 3 sigma of 20 mismatch samples | at most 0.5 nA | 0.26 nA | tt |
-| Test mode entered by the key (d_cosim of orcvi_tap) | 1 | 1 | every corner |
-| Pseudo-resistor string nonlinearity at 0, 27 and 70 C | at most 0.5 nA | 0.21 nA | ss_cold, 0 C |
-| Pseudo-resistor drift against 27 C at code 32 | at most 0.5% | 0.71%, missed | ss_cold, 0 C |
-| Output change with VFORCE grounded, normal mode | at most 0.5 nA | 0.0003 nA | ff_hot |
-| Output change with VIN grounded, test mode | at most 0.5 nA | 0.0012 nA | ss_cold |
+| Input-referred offset before trim, sigma of 50 samples | at most 3 mV | 1.81 mV | tt |
+| Supply current | at most 30 uA | 10.4 uA | tt |
+| Phase margin, subtractor / V-to-I / reference / servo | at least 55 deg | 63.4 / 66.9 / 64.1 / 64.1 deg | ff_hot, ff_hot, ff_hot, ss_cold |
+| Phase margin of the CTAT follower loop in the bias core | at least 55 deg | 66.1 deg | ff_hot |
+| Settling after a 10 us or 1 ms supply ramp | at most 1000 us | 504 us | ss_cold, 10 us ramp |
+| Settling from the zero-current bias state | at most 1000 us | 391 us | ss_cold |
+| Pseudo-resistor string nonlinearity at 0, 27 and 70 C | at most 0.5 nA | 0.17 nA | ss_cold, 0 C |
+| Pseudo-resistor drift against 27 C at code 32 | at most 0.5% | 0.44% | ff_hot, 70 C |
+| Main string against replica, sigma of 20 samples | at most 2% | 1.45% | ss_cold |
+| Trim codes left, every one of 10 samples | at least 4 | 11 | ss_cold |
+| Gain error after trim, every one of 10 samples | at most 5% | 1.08% | ss_cold |
+| Gain change from 1.62 to 1.98 V after the 1.80 V trim, 27 C | at most 0.5% | 0.21% | ff_hot |
+| Output change with VFORCE grounded, normal mode | at most 0.5 nA | 0.0006 nA | tt |
+| Test mode against normal mode at 920 mV (schematic run) | at most 0.5 nA | under 0.001 nA | every corner |
+| Same, 3 sigma of 20 mismatch samples (schematic run) | at most 0.5 nA | 0.26 nA | tt |
+| Test mode entered by the key, d_cosim of orcvi_tap (schematic run) | 1 | 1 | every corner |
+| Output change with VIN grounded, test mode (schematic run) | at most 0.5 nA | 0.0012 nA | ss_cold |
 
-At tt the transfer bench gives 1.003 uA/V at code 32, 10.5 nA at 820 mV and an output that
-rises at every 5 mV step. The stability bench wires the loops from the leaf cells with a probe
-in each, and its closed-loop VSUB and node A at 870 mV (768.71 and 769.07 mV) equal the transfer
-bench's.
+Rows from the pseudo-resistor string down are the project's own. The transfer after trim at the
+three corners, from the trim bench's data of that run (`python3 tools/plot_transfer.py
+build/signoff/orcvi`):
 
-The last five rows are the project's own. The real-number model, the Verilator bench of
-orcvi_tap, its reset test and its OpenROAD flow are not built yet, so their rows are not
-measured.
+![Transfer after trim](doc/transfer.png)
 
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending` with their
-reasons.
+The drawn V-to-I core, `signoff run signoff/orcvi_vi.toml`: its three leaves pass DRC in
+KLayout's deck and Magic's rules and match in LVS; the V-to-I bench reads 0.154 nA of
+nonlinearity at most (ss_cold, 0 C) against 1 nA, and the layout fault is caught by LVS. The
+bench's bias and trim DAC have no layout, so that row stays on the pending list. Areas: OTA2
+5,766 um2, pseudo-resistor 75,138 um2, mirror 650 um2. The picture is rendered from `make
+layout` by `layout/render.py`:
+
+![orcvi_vi layout](doc/orcvi_vi_layout.png)
+
+The real-number model, the Verilator bench of orcvi_tap, its reset test and its OpenROAD flow
+are not built yet, so their rows are not measured. Rows that are not met yet, and parts not built
+yet, are listed in `signoff/pending` with their reasons. The document Crossings of the ranges
+gives each block's shortest bench at the crossings of supply, temperature and passives.
 
 ## Pins
 
@@ -98,21 +115,29 @@ confirm.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written; orcvi_trimdac and orcvi_pseudor are typed out by their scripts in tools/ |
+| layout/ | the klayout.db scripts of the drawn V-to-I core (orcvi_ota2, orcvi_pseudor, orcvi_mirror, and orcvi_vi placing them) and the script that renders its picture |
 | rtl/ | orcvi_tap, the test-access logic |
 | benches/ | ngspice benches and the scripts that read their data |
 | tester/ | the two-point gain-trim calculation |
-| tests/ | the Icarus test of orcvi_tap, pytest cases, the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | the Icarus test of orcvi_tap, pytest cases, the planted faults, the crossings configuration |
+| tools/ | netlist scripts and the transfer plot |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes, crossings, layout and transfer pictures |
 
 ## Running
 
 The project needs `signoff`, ngspice 45 with its XSPICE co-simulation library, Icarus Verilog 13,
-Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off:
-only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is
-on the pending list.
+Python 3 with pytest, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and the SKY130
+kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run that ends in SIGNOFF PASS
+is signed off, and SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-make test    # Icarus test of orcvi_tap and the pytest cases
-make sim     # builds the co-simulated logic and runs signoff run signoff/orcvi.toml
+make test       # Icarus test of orcvi_tap and the pytest cases
+make sim        # builds the co-simulated logic and the layout, then signoff run signoff/orcvi.toml
+make layout     # writes build/gds/orcvi_vi.gds and one GDS for each drawn leaf
+make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
 ```
+
+`signoff run signoff/orcvi_vi.toml` signs off the drawn core alone: DRC, LVS and extraction of
+its three leaves, the V-to-I bench and the layout fault. The GDS is built from the scripts and is
+never committed.
