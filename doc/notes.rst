@@ -171,3 +171,16 @@ where it crosses at 100 kHz. Each cell is now 64 um2 for matching, and its gate 
 0.5 MOhm of averaging resistors, so the string's impedance at node A changes near the crossing.
 Halving the averaging resistors gave 47.6 degrees; doubling OTA2's compensation capacitor to
 3.6 pF gave 65.9 degrees at tt and 65.6 and 66.1 degrees at ss_cold and ff_hot.
+
+Sign-off time and DC sweeps
+---------------------------
+
+A whole run of the chain's configuration took 53 minutes on 8 cores (``signoff run
+signoff/orcvi.toml -j 8``, 04:45 to 05:38 on 2026-12-25), most of it in the trim, transfer and
+pseudor benches with their mismatch samples. The DC sweeps step gmin at every point under the
+HSPICE compatibility mode in which signoff runs ngspice: the transfer bench's first sweep took
+93 s with it and 18 s without it, with output currents equal to six digits on nominal devices.
+With mismatch on, the two modes draw different samples, so the mode was left as signoff sets
+it, and the run stays over the half hour that CI is meant to take: `.ci/run` on a clean clone of
+commit 845d98b took 54 minutes. Raising the iteration limits
+(itl1, itl2) or adding a shunt conductance did not remove the gmin steps.

@@ -29,9 +29,9 @@ Figures from `signoff run signoff/orcvi.toml -j 8` on 2026-12-25, at the circuit
 only); the other leaves ran from their schematics, which carry junction areas and wire-load
 estimates. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with
 the temperature and supply points that each row names. That run had no co-simulated logic built,
-so its three test-mode rows gave no value and it ended SIGNOFF FAIL; `.ci/run` builds the logic
-first. The test-mode figures below come from the last sign-off run of the chain on the schematic,
-before the layout.
+so its test-mode rows gave no value and it ended SIGNOFF FAIL. The four test-mode rows come from
+`.ci/run` on a clean clone of commit 845d98b, with the same circuits, which builds the logic
+first; its run of signoff/orcvi.toml ended SIGNOFF OPEN.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
@@ -56,10 +56,10 @@ before the layout.
 | Gain error after trim, every one of 10 samples | at most 5% | 1.08% | ss_cold |
 | Gain change from 1.62 to 1.98 V after the 1.80 V trim, 27 C | at most 0.5% | 0.21% | ff_hot |
 | Output change with VFORCE grounded, normal mode | at most 0.5 nA | 0.0006 nA | tt |
-| Test mode against normal mode at 920 mV (schematic run) | at most 0.5 nA | under 0.001 nA | every corner |
-| Same, 3 sigma of 20 mismatch samples (schematic run) | at most 0.5 nA | 0.26 nA | tt |
-| Test mode entered by the key, d_cosim of orcvi_tap (schematic run) | 1 | 1 | every corner |
-| Output change with VIN grounded, test mode (schematic run) | at most 0.5 nA | 0.0012 nA | ss_cold |
+| Test mode against normal mode | at most 0.5 nA | 0 nA as printed | every corner |
+| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples | at most 0.5 nA | -0.18 to 0.15 nA | tt |
+| Test mode entered by the key, d_cosim of orcvi_tap | 1 | 1 | every corner |
+| Output change with VIN grounded, test mode | at most 0.5 nA | 0.001 nA | ss_cold |
 
 Rows from the pseudo-resistor string down are the project's own. The transfer after trim at the
 three corners, from the trim bench's data of that run (`python3 tools/plot_transfer.py
@@ -67,9 +67,10 @@ build/signoff/orcvi`):
 
 ![Transfer after trim](doc/transfer.png)
 
-The drawn V-to-I core, `signoff run signoff/orcvi_vi.toml`: its three leaves pass DRC in
-KLayout's deck and Magic's rules and match in LVS; the V-to-I bench reads 0.154 nA of
-nonlinearity at most (ss_cold, 0 C) against 1 nA, and the layout fault is caught by LVS. The
+The drawn V-to-I core, `signoff run signoff/orcvi_vi.toml` in the same `.ci/run` (SIGNOFF OPEN):
+its three leaves pass DRC in KLayout's deck and Magic's rules and match in LVS; the V-to-I bench
+reads 0.152 nA of nonlinearity at most (ss_cold, 0 C) against 1 nA, and the layout fault is
+caught by LVS. The
 bench's bias and trim DAC have no layout, so that row stays on the pending list. Areas: OTA2
 5,766 um2, pseudo-resistor 75,138 um2, mirror 650 um2. The picture is rendered from `make
 layout` by `layout/render.py`:
