@@ -142,8 +142,8 @@ ran short simulations of their own.
        difference of a 200 nA sink and the servo's source, so small-device mismatch was
        multiplied about six times; 10 samples at ss_cold spread R from 0.88 to 1.31 MOhm.
      - Flipped voltage followers on fixed pfet_01v8 sources, with a shunt for the servo's
-       current; cells of 64 um2 in moderate inversion; followers of 64 um2; pfet_01v8 sources
-       of 80 um2; a servo pair of 64 um2.
+       current; cells of 64 um2; followers of 64 um2; pfet_01v8 sources of 80 um2 (servo-set)
+       and 32 um2 (fixed); a servo pair of 64 um2.
      - Project rows ``pseudor_tracking`` (sigma of 20 samples at tt and ss_cold),
        ``trim_range_mismatch`` and ``gain_error_mismatch`` (10 samples at ss_cold and ff_hot,
        every sample); the trim bench prints one device's threshold from each of its two decks.

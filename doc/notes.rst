@@ -53,9 +53,12 @@ at tt, 0.42 and 0.32% at ss_cold and 0.28 and 0.45% at ff_hot (0 and 70 C, nomin
 Pseudo-resistor inversion level
 -------------------------------
 
-Cells of W/L 1, nearer an inversion coefficient of 1, gave 0.85 nA of nonlinearity at ss_cold.
-The string is most linear with this gate drive at W/L 3, where the cold and hot bends balance,
-and holds under 0.3 nA there.
+With the first gate drives, cells of W/L 1, nearer an inversion coefficient of 1, gave 0.85 nA
+of nonlinearity at ss_cold, and W/L 3 balanced the cold and hot bends under 0.3 nA. Those cells
+were 12 um2 and did not match the replica. The cells are now W/L 1/4 and 64 um2, sized for the
+2% tracking sigma, on the flipped-follower drives described below; the string reads 0.17 nA at
+most (ss_cold, 0 C, ``signoff run signoff/orcvi.toml`` at the circuits of commit 8b7c3f0). The
+inversion level was not swept again for linearity at this size.
 
 Loops closed inside a cell
 --------------------------

@@ -68,7 +68,7 @@ for s, nodes in strings:
     for k in range(3):
         x, y = nodes[k], nodes[k + 1]
         m, g = f"M{s}{k+1}", f"G{s}{k+1}"
-        why = same("cell", f"W/L 1/{P['lc'] / P['wc']:g} in moderate inversion, where a gate error moves R least; {P['wc'] * P['lc']:g} um2 for matching")
+        why = same("cell", f"W/L 1/{P['lc'] / P['wc']:g}, {P['wc'] * P['lc']:g} um2 for matching against the replica")
         first.setdefault("cell", f"XM{s}{k+1}P")
         line(fet(f"XM{s}{k+1}P", x, g, m, m, NL, P["wc"], P["lc"], why))
         line(fet(f"XM{s}{k+1}N", m, g, y, m, NL, P["wc"], P["lc"], f"same as {first['cell']}"))
@@ -100,7 +100,7 @@ for s, nodes in strings:
         line(fet(f"XH{s}{j}", v, d, "VSS", "VSS", NR, P["wh"], P["lh"], why))
     for k in range(3):
         g = f"G{s}{k+1}"
-        why = same("avg", f"{P['lavg'] * 0.472:.0f} kohm keeps the averaging current small against the followers'")
+        why = same("avg", f"{P['lavg'] * 0.472:.0f} kohm keeps the averaging current small against the drive diodes' current")
         first.setdefault("avg", f"XR{s}{k+1}A")
         line(f"XR{s}{k+1}A T{s}{k} {g} VSS {RH} w=0.69 l={P['lavg']:g}   $ {why}")
         line(f"XR{s}{k+1}B {g} T{s}{k+1} VSS {RH} w=0.69 l={P['lavg']:g}   $ same as {first['avg']}")
@@ -117,7 +117,7 @@ line("* which orcvi_vi ties together. The loop can then be opened there for a lo
 line(fet("XST", "STAIL", "IBIAS", "VSS", "VSS", NR, P["wt"], P["lt"], f"{250 * P['wt'] / P['lt'] / 0.5:.0f} nA tail"))
 line(fet("XS1", "SX", "IVX", "STAIL", "VSS", NR, P["wi"], P["li"], f"{P['wi'] * P['li']:g} um2 of nfet_01v8 keeps the offset small against Vx"))
 line(fet("XS2", "SERVO", "ICTRL", "STAIL", "VSS", NR, P["wi"], P["li"], "same as XS1"))
-line(fet("XS3", "SX", "SX", "VDD", "VDD", PR, P["wl"], P["ll"], "same as the follower sources, so at balance each carries half the tail"))
+line(fet("XS3", "SX", "SX", "VDD", "VDD", PR, P["wl"], P["ll"], "long pfet_01v8 load, each carries half the tail at balance"))
 line(fet("XS4", "SERVO", "SX", "VDD", "VDD", PR, P["wl"], P["ll"], "same as XS3"))
 
 line("")
