@@ -179,11 +179,22 @@ Sign-off time and DC sweeps
 ---------------------------
 
 A whole run of the chain's configuration took 53 minutes on 8 cores (``signoff run
-signoff/orcvi.toml -j 8``, 04:45 to 05:38 on 2026-12-25), most of it in the trim, transfer and
-pseudor benches with their mismatch samples. The DC sweeps step gmin at every point under the
-HSPICE compatibility mode in which signoff runs ngspice: the transfer bench's first sweep took
-93 s with it and 18 s without it, with output currents equal to six digits on nominal devices.
-With mismatch on, the two modes draw different samples, so the mode was left as signoff sets
-it, and the run stays over the half hour that CI is meant to take: `.ci/run` on a clean clone of
-commit 845d98b took 54 minutes. Raising the iteration limits
-(itl1, itl2) or adding a shunt conductance did not remove the gmin steps.
+signoff/orcvi.toml -j 8``, 04:45 to 05:38 on 2026-12-25), and `.ci/run` on a clean clone of
+commit 845d98b took 54, against the half hour that CI is meant to take. Most of it was in the
+trim, transfer and pseudor benches with their mismatch samples. Under the HSPICE compatibility
+mode in which signoff runs ngspice, every point of a DC sweep is a fresh operating point found by
+dynamic gmin stepping (the trim bench's second deck logged 57 gmin runs for its 57 points), and
+each took about 1,400 Newton iterations on the macro. The mode is signoff's and was left alone.
+Raising itl1 or itl2 did not remove the gmin steps.
+
+We cut the cost of each operating point instead, in the [spice] options of every configuration.
+KLU in place of Sparse solves each iteration in about half the time. noopiter skips the direct
+Newton attempt from the junction guess, which failed on the trim deck even with itl1=1000 and
+cost itl1 (100) iterations a point. itl2=12 makes a gmin step that stalls give up sooner and retry with a smaller
+factor, which took one operating point from 1,385 to 944 iterations. Below 8 the count rose to
+17,592 (itl2=6). The tolerances are unchanged. On a three-point sweep of the trim deck at tt the
+output currents agreed with those of Sparse and the default limits within 1e-16 A. KLU breaks .noise, and no bench here runs one.
+
+The whole configuration then took 17 minutes (``signoff run signoff/orcvi.toml``, 996 s on
+2026-12-25, SIGNOFF OPEN). Against the 54-minute run every figure agreed within 0.5% or 0.001 nA,
+except the start-up time after a 1 ms ramp at tt (105.8 against 107.2 us, limit 1000 us).
