@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcvi.toml
 
-.PHONY: all build setup test tap pytest sim layout crossings clean
+.PHONY: all build setup test tap pytest sim layout crossings flow trim-codes model-coverage trim-yield clean
 
 all: build
 
@@ -28,9 +28,29 @@ sim: setup build layout
 layout:
 	"$${PYTHON_EXE:-python3}" layout/orcvi_vi.py
 
+# OpenROAD flow of orcvi_tap, run in build/flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # Outside CI: each block's shortest bench at the crossings of the ranges
 crossings: setup layout
 	signoff run tests/crossings.toml --out build/signoff/crossings
+
+# Outside CI: every trim code at tt, ss_cold and ff_hot on the whole macro, and its record
+TRIM_CODES := signoff run tests/longsweep.toml --out build/signoff/longsweep -j 3
+
+trim-codes: layout
+	$(TRIM_CODES); status=$$?; \
+	$(PYTHON) tools/record_trim_codes.py build/signoff/longsweep "$(TRIM_CODES)" && exit $$status
+
+# Outside CI: the model against the transistors over the input, temperature and supply at tt
+model-coverage: setup layout
+	signoff run tests/coverage.toml --out build/signoff/coverage
+	$(PYTHON) tools/record_coverage.py build/signoff/coverage doc/records/model_coverage.rst
+
+# Outside CI: 1,000 model dies trimmed, from the model parameters and mismatch spread of `make sim`
+trim-yield:
+	$(PYTHON) tools/trim_yield.py build/signoff/orcvi --dies 1000 --record doc/records/trim_yield.rst
 
 clean:
 	rm -rf build

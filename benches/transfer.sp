@@ -31,6 +31,12 @@ let vsub_mv = vsub_870_mv * 1000
 let nodea_mv = nodea_870_mv * 1000
 print vsub_mv nodea_mv
 
+* PIN CURRENTS
+let vref810_ua = vecmax(-i(VREFS)) * 1e6
+let vin_ua = vecmax(-i(VSENSE)) * 1e6
+let vforce_ua = vecmax(-i(VFORCES)) * 1e6
+print vref810_ua vin_ua vforce_ua
+
 * VFORCE GROUNDED
 * No tester drives VFORCE in the product, so the pin may be grounded. Its divider then draws
 * 0.7 uA out of VREFI, which the reference buffer must source.
@@ -39,5 +45,7 @@ alter VFORCES dc=0
 dc VSENSE 0.82 0.92 0.05
 let iout = i(VLOAD)
 wrdata transfer_grounded.dat iout
+let vforce_grounded_ua = vecmax(i(VFORCES)) * 1e6
+print vforce_grounded_ua
 .endc
 .end

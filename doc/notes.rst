@@ -198,3 +198,29 @@ output currents agreed with those of Sparse and the default limits within 1e-16 
 The whole configuration then took 17 minutes (``signoff run signoff/orcvi.toml``, 996 s on
 2026-12-25, SIGNOFF OPEN). Against the 54-minute run every figure agreed within 0.5% or 0.001 nA,
 except the start-up time after a 1 ms ramp at tt (105.8 against 107.2 us, limit 1000 us).
+
+Model without the V-to-I stage's offset
+---------------------------------------
+
+The first cut of the real-number model took the subtractor's offset and the pseudo-resistor's
+value from their block runs and read 0.178 nA from the transistors at 870 mV at tt (``signoff
+sim`` of the model bench on 2026-12-25). The transfer bench had node A 0.18 mV above VSUB, which
+is OTA2's own offset. The model now carries it as a term of its own, read from the mirror run as
+node A less VSUB, and the same run reads 0.0004 nA.
+
+Derate of sub-picosecond nets
+-----------------------------
+
+The flow bench measures the derate that OpenSTA applied by reporting one register-to-output
+path with and without it. Its first run read 4.996% on the nets at the slow corner while the
+cells read 5.000%. The net delays on this block are 0.2 to 1.3 ps, and the report takes each
+one as a difference of arrivals near 1 ns, so their derate is resolved only to a few hundredths
+of a percent. The figure is now given to 0.1%. With the net derate left out of a copy of the
+SDC, the nets read -0.006 and 0.0% (late and early), so the figure still shows a missing derate.
+
+Path objects in OpenROAD's Tcl
+------------------------------
+
+Reading the endpoint_clock_pin property of a path to an output port, and reading path points
+after set_cmd_units, both ended OpenROAD with signal 11. The timing script therefore reads only
+the text of report_worst_slack, check_setup and report_checks, and the bench parses that text.

@@ -1,0 +1,474 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+import trim as trimbench  # noqa: E402
+
+VREF = 0.810
+VREFI = 0.709
+MIDDLE = 0.870
+LOW = 0.820
+HIGH = 0.920
+MID_STEP = 0.060
+NOMINAL_TEMP = 27.0
+NOMINAL_VDD = 1.80
+SUPPLY_LOW = 1.62
+SUPPLY_HIGH = 1.98
+TEMPS = (0.0, 27.0, 70.0)
+LOAD_ROOM = 0.45
+ROOM_STEPS = [0.60, 0.55, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25, 0.20, 0.15, 0.10, 0.05]
+HEADROOM_SHARE = 0.9
+
+BIAS_LOADS = """XLOTA1 lota1 lota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLSF lsf lsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLREF lref lref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
+
+
+# FITS
+
+def temperature_fit(temps, values):
+    """R32 at 27 C with its slope and curvature, through three temperatures."""
+    points = sorted(zip(temps, values))
+    if len(points) != 3 or len({t for t, _ in points}) != 3:
+        raise measure.MeasureError(f"the temperature fit needs three distinct temperatures, not {temps}")
+    for _, value in points:
+        if not (math.isfinite(value) and value > 0):
+            raise measure.MeasureError(f"a resistance of {value} ohm is no resistance")
+    (t0, r0), (t1, r1), (t2, r2) = [(t - NOMINAL_TEMP, r) for t, r in points]
+    # Quadratic r(d) = a + b d + c d^2 through the three points
+    c = ((r2 - r1) / (t2 - t1) - (r1 - r0) / (t1 - t0)) / (t2 - t0)
+    b = (r1 - r0) / (t1 - t0) - c * (t0 + t1)
+    a = r0 - b * t0 - c * t0 * t0
+    return {"r32_ohm": a, "slope_per_k": b / a, "curve_per_k2": c / a}
+
+
+def supply_fit(r_low, r_high, r_nominal, low=SUPPLY_LOW, high=SUPPLY_HIGH):
+    for value in (r_low, r_high, r_nominal):
+        if not (math.isfinite(value) and value > 0):
+            raise measure.MeasureError(f"a resistance of {value} ohm is no resistance")
+    return (r_high - r_low) / (high - low) / r_nominal
+
+
+def subtract_fit(inputs, outputs, reference=VREF):
+    """Gain and input-referred offset of VSUB - VREFI against the selected input."""
+    if len(inputs) < 2 or len(inputs) != len(outputs):
+        raise measure.MeasureError("the subtractor fit needs two or more matched points")
+    slope, intercept = measure.line_fit(inputs, outputs)
+    if slope <= 0:
+        raise measure.MeasureError(f"the subtractor output falls with its input (gain {slope:g})")
+    # outputs = gain (input - reference + offset)
+    return {"gain": slope, "offset_v": intercept / slope + reference}
+
+
+def k0_fit(current_0, current_63):
+    """Fixed units under the code, from ICTRL = Iu (K0 + code) at codes 0 and 63."""
+    if not (current_0 > 0 and current_63 > current_0):
+        raise measure.MeasureError(f"ICTRL of {current_0:g} A at code 0 and {current_63:g} A at code 63 "
+                                   "do not rise with the code")
+    return 63.0 * current_0 / (current_63 - current_0)
+
+
+def mirror_fit(rooms, iout, inode, room=LOAD_ROOM, share=HEADROOM_SHARE):
+    """Ratio at the nominal room, its slope, and the headroom of the linear collapse."""
+    if not (len(rooms) == len(iout) == len(inode)) or len(rooms) < 3:
+        raise measure.MeasureError("the mirror fit needs three or more matched points")
+    points = sorted(zip(rooms, iout, inode))
+    rooms = [p[0] for p in points]
+    ratios = []
+    for _, out, node in points:
+        if node <= 0:
+            raise measure.MeasureError(f"node A carries {node:g} A, no current to mirror")
+        ratios.append(out / node)
+    if not rooms[0] < room < rooms[-1]:
+        raise measure.MeasureError(f"the sweep from {rooms[0]} to {rooms[-1]} V misses {room} V")
+    ratio = measure.value_at(rooms, ratios, room)
+    top = [(r, q) for r, q in zip(rooms, ratios) if r >= room]
+    slope = (top[-1][1] - top[0][1]) / (top[-1][0] - top[0][0]) / ratio
+    # Headroom: the largest room at which the ratio has fallen to share of its nominal value,
+    # so that a linear collapse below it passes through that point.
+    knee = None
+    for (r0, q0), (r1, q1) in zip(zip(rooms, ratios), zip(rooms[1:], ratios[1:])):
+        if r1 > room:
+            break
+        if (q0 - share * ratio) * (q1 - share * ratio) <= 0 and q0 != q1:
+            knee = r0 + (share * ratio - q0) * (r1 - r0) / (q1 - q0)
+    if knee is None:
+        if ratios[0] >= share * ratio:
+            knee = rooms[0]
+        else:
+            raise measure.MeasureError("the mirror ratio never crosses its headroom share")
+    return {"ratio": ratio, "slope_per_v": slope, "headroom_v": knee / share}
+
+
+# DECKS
+
+def block_deck(title, header, netlist, circuit, analyses):
+    return f"""{title}
+{header}
+.include {netlist}
+
+{circuit}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+{analyses}
+quit
+.endc
+.end
+"""
+
+
+def code_sources(code):
+    lines = ["VHIGH high 0 {vdd}"]
+    for bit in range(5, -1, -1):
+        node = "high" if (code >> bit) & 1 else "0"
+        lines.append(f"RT{bit} {node} t{bit} 50")
+    return "\n".join(lines)
+
+
+PSEUDOR_CIRCUIT = f"""* SUPPLY AND BIAS
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 lota1 lota2 lsf lref ibias lmir idac ivx vmon cy cy orcvi_bias
+{BIAS_LOADS}
+XLOTA2 lota2 lota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLMIR lmir lmir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* TRIM DAC AT CODE 32
+{code_sources(32)}
+XDAC vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
+
+* STRING AT MID-SCALE
+VREFI b 0 {VREFI}
+VNODEA a 0 {VREFI + MID_STEP}
+XDUT vdd 0 a b ictrl ivx ibias vc vc orcvi_pseudor"""
+
+
+def pseudor_analyses():
+    lines = []
+    points = [(f"t{int(t)}", t, NOMINAL_VDD) for t in TEMPS]
+    points += [("vlow", NOMINAL_TEMP, SUPPLY_LOW), ("vhigh", NOMINAL_TEMP, SUPPLY_HIGH)]
+    for name, temp, vdd in points:
+        lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp:g}", "op",
+                  f"let r_{name} = (v(a) - v(b)) / (-i(VNODEA))", f"print r_{name}"]
+    return "\n".join(lines)
+
+
+SUBTRACTOR_CIRCUIT = f"""* SUPPLY AND BIAS
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 iota1 lota2 isf iref lpr lmir ldac livx vmon cy cy orcvi_bias
+XLOTA2 lota2 lota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPR lpr lpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLMIR lmir lmir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDAC ldac ldac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRX livx vxref 0 sky130_fd_pr__res_high_po w=0.69 l=1060
+VXREF vxref 0 0.709
+
+* PINS
+VSENSE sense 0 {MIDDLE}
+RSENSE sense vin 1k
+VFORCES forcesrc 0 {MIDDLE}
+RFORCES forcesrc vforce 1k
+VREFS refsrc 0 {VREF}
+RREFS refsrc vref810 1k
+CFORCE vforce 0 100p
+CATEST atest 0 100p
+RATEST atest 0 1G
+VMODE modesrc 0 0
+RMODE modesrc tm 50
+RS1 0 s1 50
+RS0 0 s0 50
+
+* SUBTRACTOR
+XREF vdd 0 vref810 iref vrefi vrefi orcvi_refbuf
+XNET 0 vin vforce vref810 vrefi vsub divin divforce ninv orcvi_rnet
+XMUX vdd 0 divin divforce otain vsub vrefi vmon atest tm s1 s0 orcvi_mux
+XOTA1 vdd 0 otain ninv sfin iota1 orcvi_ota1
+XSF vdd 0 sfin vsub isf orcvi_sf"""
+
+
+def subtractor_analyses(vdd):
+    lines = []
+    for mode, source in ((0, "VSENSE"), (1, "VFORCES")):
+        lines.append(f"alter VMODE dc={vdd if mode else 0}")
+        for volts in (LOW, MIDDLE, HIGH):
+            name = f"m{mode}_{int(round(volts * 1000))}"
+            lines += [f"alter {source} dc={volts}", "op", f"let d_{name} = v(vsub) - v(vrefi)",
+                      f"print d_{name}"]
+        lines.append(f"alter {source} dc={MIDDLE}")
+    return "\n".join(lines)
+
+
+STAGE_CIRCUIT = f"""* SUPPLY AND BIAS
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 lota1 iota2 lsf lref ipr imir idac ivx vmon cy cy orcvi_bias
+{BIAS_LOADS}
+
+* TRIM DAC AT CODE 32
+{code_sources(32)}
+XDAC vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
+
+* VREFI AND VSUB AT MID-SCALE
+VREFS vrefs 0 {VREFI}
+RREFS vrefs vrefi 1k
+VSTEP vsubs vrefs {MID_STEP}
+RSUB vsubs vsub 1k
+
+* V-TO-I STAGE FROM ITS LEAVES
+* VAMP reads the pass device's current into node A, which orcvi_vi keeps inside.
+XOTA2 vdd 0 nodea vsub gate iota2 orcvi_ota2
+XPR vdd 0 nodea vrefi ictrl ivx ipr vc vc orcvi_pseudor
+VAMP nodea pass 0
+XMIR vdd 0 gate pass iout imir orcvi_mirror
+CW1 gate 0 10f
+CW2 nodea 0 10f
+CW3 iout 0 20f
+
+* LOAD SWEPT BELOW VDD
+VLOAD load 0 {{vdd-0.45}}
+RLOAD iout load 10k"""
+
+
+def stage_analyses(vdd):
+    lines = []
+    for number, room in enumerate(ROOM_STEPS):
+        lines += [f"alter VLOAD dc={vdd - room:.4f}", "op",
+                  f"let room_{number} = v(vdd) - v(iout)", f"let out_{number} = i(VLOAD)",
+                  f"let node_{number} = -i(VAMP)", f"let stage_{number} = v(nodea) - v(vsub)",
+                  f"print room_{number} out_{number} node_{number} stage_{number}"]
+    return "\n".join(lines)
+
+
+TRIMDAC_CIRCUIT = f"""* SUPPLY AND BIAS
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 lota1 lota2 lsf lref lpr lmir idac livx vmon cy cy orcvi_bias
+{BIAS_LOADS}
+XLOTA2 lota2 lota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPR lpr lpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLMIR lmir lmir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRX livx vxref 0 sky130_fd_pr__res_high_po w=0.69 l=1060
+VXREF vxref 0 0.709
+
+* CODE PINS
+VT5 t5src 0 0
+VT4 t4src 0 0
+VT3 t3src 0 0
+VT2 t2src 0 0
+VT1 t1src 0 0
+VT0 t0src 0 0
+RT5 t5src t5 50
+RT4 t4src t4 50
+RT3 t3src t3 50
+RT2 t2src t2 50
+RT1 t1src t1 50
+RT0 t0src t0 50
+
+* DAC INTO THE CONTROL PIN
+XDUT vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
+VCTRL ictrl 0 0.8"""
+
+
+def trimdac_analyses(vdd):
+    lines = ["op", "let ictrl_0 = i(VCTRL)", "print ictrl_0"]
+    for bit in range(6):
+        lines.append(f"alter VT{bit} dc={vdd}")
+    lines += ["op", "let ictrl_63 = i(VCTRL)", "print ictrl_63"]
+    return "\n".join(lines)
+
+
+def chain_analyses():
+    return (f"alter VSENSE dc={MIDDLE}\nop\nlet iout_chain = i(VLOAD)\nlet node_chain = v(iout)\n"
+            "print iout_chain node_chain")
+
+
+# LOG READING
+
+def read_values(path, names):
+    """Each named value printed once in an ngspice log."""
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"no log {path}")
+    with open(path) as handle:
+        text = handle.read()
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise measure.MeasureError(f"{path} prints {name} {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise measure.MeasureError(f"{path}: {name} = {found[0]!r} is no number") from None
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{path}: {name} = {found[0]} is not finite")
+        values[name] = value
+    return values
+
+
+# MODEL RUN
+
+PARAMETERS = ["SubtractGain", "OffsetV", "ForceGain", "ForceOffsetV", "StageOffsetV", "R32Ohm", "RSlopePerK",
+              "RCurvePerK2", "RSupplyPerV", "K0", "MirrorRatio", "MirrorSlopePerV", "HeadroomV"]
+
+
+def model_bench(parameters, points):
+    """A testbench that applies each point's pins in turn and prints the model's IOUT."""
+    overrides = ",\n        ".join(f".{name}({parameters[name]!r})" for name in PARAMETERS)
+    steps = []
+    for number, point in enumerate(points):
+        pins = dict(PIN_DEFAULTS, **point)
+        unknown = set(pins) - set(PIN_DEFAULTS)
+        if unknown:
+            raise measure.MeasureError(f"the model has no pins {sorted(unknown)}")
+        steps.append(f"        vin = {pins['vin']!r}; vforce = {pins['vforce']!r}; vdd = {pins['vdd']!r}; "
+                     f"temp_c = {pins['temp_c']!r}; v_iout = {pins['v_iout']!r};\n"
+                     f"        trim = 6'd{int(pins['trim'])}; test_mode = 1'b{int(pins['test_mode'])};\n"
+                     f"        #1 $display(\"read_{number} = %.9e\", iout);")
+    body = "\n".join(steps)
+    return f"""module model_bench;
+    real vin, vforce, vdd, temp_c, v_iout, iout;
+    real vref810 = {VREF};
+    logic [5:0] trim;
+    logic test_mode;
+
+    orcvi_model #(
+        {overrides}
+    ) dut (.vin(vin), .vforce(vforce), .vref810(vref810), .vdd(vdd), .temp_c(temp_c),
+           .v_iout(v_iout), .trim(trim), .test_mode(test_mode), .iout(iout));
+
+    initial begin
+{body}
+        $finish;
+    end
+endmodule
+"""
+
+
+PIN_DEFAULTS = {"vin": MIDDLE, "vforce": MIDDLE, "vdd": NOMINAL_VDD, "temp_c": NOMINAL_TEMP,
+                "v_iout": NOMINAL_VDD - LOAD_ROOM, "trim": 32, "test_mode": 0}
+
+
+def model_reads(folder, parameters, points):
+    """The model's IOUT at each point, from one Icarus run."""
+    bench = os.path.join(folder, "model_bench.sv")
+    with open(bench, "w") as handle:
+        handle.write(model_bench(parameters, points))
+    binary = os.path.join(folder, "model_bench.vvp")
+    log = os.path.join(folder, "model.log")
+    with open(log, "w") as handle:
+        built = subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "rtl", "orcvi_model.sv"),
+                                bench], stdout=handle, stderr=subprocess.STDOUT, timeout=120)
+        if built.returncode != 0:
+            raise measure.MeasureError(f"iverilog failed on the model, see {log}")
+        ran = subprocess.run(["vvp", "-n", binary], stdout=handle, stderr=subprocess.STDOUT, timeout=120)
+    if ran.returncode != 0:
+        raise measure.MeasureError(f"the model run failed, see {log}")
+    names = [f"read_{number}" for number in range(len(points))]
+    values = read_values(log, names)
+    return [values[name] for name in names]
+
+
+def run_model(folder, parameters, temp, vdd, v_iout, **pins):
+    """The model at 820, 870 and 920 mV on the run's corner."""
+    points = [dict(pins, vin=volts, temp_c=temp, vdd=vdd, v_iout=v_iout) for volts in (LOW, MIDDLE, HIGH)]
+    low, middle, high = model_reads(folder, parameters, points)
+    return {"model_low": low, "model_mid": middle, "model_high": high}
+
+
+# BLOCK RUNS
+
+def fit_parameters(folder, header_path, netlist, temp, vdd):
+    header = trimbench.header_text(header_path, temp, vdd)
+
+    trimbench.simulate("pseudor", block_deck("orcvi model: pseudo-resistor at code 32 at mid-scale", header,
+                                             netlist, PSEUDOR_CIRCUIT, pseudor_analyses()), folder)
+    names = [f"r_t{int(t)}" for t in TEMPS] + ["r_vlow", "r_vhigh"]
+    r = read_values(os.path.join(folder, "pseudor.log"), names)
+    parameters = {}
+    string = temperature_fit(list(TEMPS), [r[f"r_t{int(t)}"] for t in TEMPS])
+    parameters["R32Ohm"] = string["r32_ohm"]
+    parameters["RSlopePerK"] = string["slope_per_k"]
+    parameters["RCurvePerK2"] = string["curve_per_k2"]
+    parameters["RSupplyPerV"] = supply_fit(r["r_vlow"], r["r_vhigh"], r["r_t27"])
+
+    trimbench.simulate("subtractor", block_deck("orcvi model: subtractor in both modes", header, netlist,
+                                                SUBTRACTOR_CIRCUIT, subtractor_analyses(vdd)), folder)
+    inputs = [LOW, MIDDLE, HIGH]
+    for mode, gain, offset in ((0, "SubtractGain", "OffsetV"), (1, "ForceGain", "ForceOffsetV")):
+        names = [f"d_m{mode}_{int(round(v * 1000))}" for v in inputs]
+        d = read_values(os.path.join(folder, "subtractor.log"), names)
+        fit = subtract_fit(inputs, [d[n] for n in names])
+        parameters[gain] = fit["gain"]
+        parameters[offset] = fit["offset_v"]
+
+    trimbench.simulate("trimdac", block_deck("orcvi model: trim DAC at codes 0 and 63", header, netlist,
+                                             TRIMDAC_CIRCUIT, trimdac_analyses(vdd)), folder)
+    d = read_values(os.path.join(folder, "trimdac.log"), ["ictrl_0", "ictrl_63"])
+    parameters["K0"] = k0_fit(d["ictrl_0"], d["ictrl_63"])
+
+    trimbench.simulate("mirror", block_deck("orcvi model: mirror against its node voltage", header, netlist,
+                                            STAGE_CIRCUIT, stage_analyses(vdd)), folder)
+    names = []
+    for number in range(len(ROOM_STEPS)):
+        names += [f"room_{number}", f"out_{number}", f"node_{number}", f"stage_{number}"]
+    d = read_values(os.path.join(folder, "mirror.log"), names)
+    count = len(ROOM_STEPS)
+    mirror = mirror_fit([d[f"room_{n}"] for n in range(count)], [d[f"out_{n}"] for n in range(count)],
+                        [d[f"node_{n}"] for n in range(count)])
+    parameters["MirrorRatio"] = mirror["ratio"]
+    parameters["MirrorSlopePerV"] = mirror["slope_per_v"]
+    parameters["HeadroomV"] = mirror["headroom_v"]
+    parameters["StageOffsetV"] = d[f"stage_{ROOM_STEPS.index(LOAD_ROOM)}"]
+    return parameters
+
+
+def chain_at_middle(folder, header_path, netlist, temp, vdd):
+    header = trimbench.header_text(header_path, temp, vdd)
+    trimbench.simulate("chain", trimbench.deck(header, netlist, 32, False, chain_analyses()), folder)
+    return read_values(os.path.join(folder, "chain.log"), ["iout_chain", "node_chain"])
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model.py: the run's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        parameters = fit_parameters(folder, header_path, netlist, temp, vdd)
+        chain = chain_at_middle(folder, header_path, netlist, temp, vdd)
+        with open(os.path.join(folder, "parameters.txt"), "w") as handle:
+            for name in PARAMETERS:
+                handle.write(f"{name} = {parameters[name]!r}\n")
+        model = run_model(folder, parameters, temp, vdd, chain["node_chain"])
+    except (measure.MeasureError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+    figures = {
+        "error_na": abs(model["model_mid"] - chain["iout_chain"]) * 1e9,
+        "iout_mid_na": model["model_mid"] * 1e9,
+        "gain": (model["model_high"] - model["model_low"]) / (HIGH - LOW) * 1e6,
+        "chain_iout_mid_na": chain["iout_chain"] * 1e9,
+        "offset_mv": parameters["OffsetV"] * 1e3,
+        "r32_mohm": parameters["R32Ohm"] * 1e-6,
+        "k0": parameters["K0"],
+        "mirror_ratio": parameters["MirrorRatio"],
+    }
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,185 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import measure  # noqa: E402
+import model as bench  # noqa: E402
+
+NOMINAL = {"SubtractGain": 1.0, "OffsetV": 0.0, "ForceGain": 1.0, "ForceOffsetV": 0.0, "StageOffsetV": 0.0,
+           "R32Ohm": 1.0e6, "RSlopePerK": 0.0, "RCurvePerK2": 0.0, "RSupplyPerV": 0.0, "K0": 64.0,
+           "MirrorRatio": 1.0, "MirrorSlopePerV": 0.0, "HeadroomV": 0.2}
+
+
+def string(temp):
+    d = temp - 27.0
+    return 1.0e6 * (1 + 1e-4 * d + 2e-6 * d * d)
+
+
+# TEMPERATURE FIT
+
+def test_temperature_fit_gives_back_slope_and_curvature():
+    fit = bench.temperature_fit([0.0, 27.0, 70.0], [string(t) for t in (0.0, 27.0, 70.0)])
+    assert fit["r32_ohm"] == pytest.approx(1.0e6, rel=1e-9)
+    assert fit["slope_per_k"] == pytest.approx(1e-4, rel=1e-6)
+    assert fit["curve_per_k2"] == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_temperature_fit_ignores_the_order_of_the_runs():
+    fit = bench.temperature_fit([70.0, 0.0, 27.0], [string(t) for t in (70.0, 0.0, 27.0)])
+    assert fit["slope_per_k"] == pytest.approx(1e-4, rel=1e-6)
+    assert fit["curve_per_k2"] == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_temperature_fit_refuses_a_repeated_temperature():
+    with pytest.raises(measure.MeasureError):
+        bench.temperature_fit([0.0, 27.0, 27.0], [1e6, 1e6, 1e6])
+
+
+def test_temperature_fit_refuses_a_negative_resistance():
+    with pytest.raises(measure.MeasureError):
+        bench.temperature_fit([0.0, 27.0, 70.0], [1e6, -1e6, 1e6])
+
+
+# SUPPLY AND DAC
+
+def test_supply_fit_keeps_its_sign():
+    assert bench.supply_fit(0.99e6, 1.01e6, 1.0e6) == pytest.approx(0.02 / 0.36)
+    assert bench.supply_fit(1.01e6, 0.99e6, 1.0e6) == pytest.approx(-0.02 / 0.36)
+
+
+def test_k0_from_codes_0_and_63():
+    assert bench.k0_fit(64e-9, 127e-9) == pytest.approx(64.0)
+    assert bench.k0_fit(48e-9, 111e-9) == pytest.approx(48.0)
+
+
+def test_k0_refuses_a_current_that_falls_with_the_code():
+    with pytest.raises(measure.MeasureError):
+        bench.k0_fit(127e-9, 64e-9)
+
+
+# SUBTRACTOR
+
+def test_subtract_fit_gives_gain_and_offset():
+    inputs = [0.82, 0.87, 0.92]
+    outputs = [0.998 * (v - 0.810 + 0.002) for v in inputs]
+    fit = bench.subtract_fit(inputs, outputs)
+    assert fit["gain"] == pytest.approx(0.998)
+    assert fit["offset_v"] == pytest.approx(0.002, abs=1e-9)
+
+
+def test_subtract_fit_refuses_a_falling_output():
+    with pytest.raises(measure.MeasureError):
+        bench.subtract_fit([0.82, 0.92], [0.1, 0.01])
+
+
+def test_subtract_fit_refuses_a_single_point():
+    with pytest.raises(measure.MeasureError):
+        bench.subtract_fit([0.87], [0.06])
+
+
+# MIRROR
+
+def mirror_points():
+    rooms = [0.60, 0.55, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25, 0.20, 0.15, 0.10, 0.05]
+    node = 60e-9
+    out = [node * 0.99 * (1 + 0.01 * (r - 0.45)) * min(1.0, r / 0.1) for r in rooms]
+    return rooms, out, [node] * len(rooms)
+
+
+def test_mirror_fit_gives_ratio_slope_and_headroom():
+    fit = bench.mirror_fit(*mirror_points())
+    assert fit["ratio"] == pytest.approx(0.99, rel=1e-6)
+    assert fit["slope_per_v"] == pytest.approx(0.01, rel=1e-3)
+    assert fit["headroom_v"] == pytest.approx(0.1, rel=0.02)
+
+
+def test_mirror_fit_ignores_the_sweep_direction():
+    rooms, out, node = mirror_points()
+    forward = bench.mirror_fit(rooms, out, node)
+    backward = bench.mirror_fit(rooms[::-1], out[::-1], node[::-1])
+    assert backward == pytest.approx(forward)
+
+
+def test_mirror_fit_refuses_a_sweep_that_misses_the_load_point():
+    with pytest.raises(measure.MeasureError):
+        bench.mirror_fit([0.1, 0.2, 0.3], [1e-9] * 3, [1e-9] * 3)
+
+
+def test_mirror_fit_refuses_a_dead_node():
+    rooms, out, node = mirror_points()
+    with pytest.raises(measure.MeasureError):
+        bench.mirror_fit(rooms, out, [0.0] * len(rooms))
+
+
+# LOG READING
+
+def test_read_values_takes_each_name_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("r_t27 = 1.0e+06\nictrl_0 = 6.4e-08\n")
+    assert bench.read_values(str(log), ["r_t27", "ictrl_0"]) == {"r_t27": 1.0e6, "ictrl_0": 6.4e-8}
+
+
+def test_read_values_refuses_a_repeated_or_missing_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("r_t27 = 1.0e+06\nr_t27 = 2.0e+06\n")
+    with pytest.raises(measure.MeasureError):
+        bench.read_values(str(log), ["r_t27"])
+    with pytest.raises(measure.MeasureError):
+        bench.read_values(str(log), ["r_t0"])
+
+
+def test_read_values_refuses_a_garbled_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("r_t27 = nan\nr_t0 = 1.0e+06x\n")
+    with pytest.raises(measure.MeasureError):
+        bench.read_values(str(log), ["r_t27"])
+    with pytest.raises(measure.MeasureError):
+        bench.read_values(str(log), ["r_t0"])
+
+
+def test_read_values_refuses_a_missing_log(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bench.read_values(str(tmp_path / "none.log"), ["r_t27"])
+
+
+# MODEL IN ICARUS
+
+def test_model_gives_one_microamp_per_volt_at_code_32(tmp_path):
+    reads = bench.run_model(str(tmp_path), NOMINAL, 27.0, 1.8, 1.35)
+    assert reads["model_low"] == pytest.approx(10e-9, rel=1e-6)
+    assert reads["model_mid"] == pytest.approx(60e-9, rel=1e-6)
+    assert reads["model_high"] == pytest.approx(110e-9, rel=1e-6)
+
+
+def test_model_takes_its_terms_with_their_signs(tmp_path):
+    parameters = dict(NOMINAL, OffsetV=0.001, StageOffsetV=0.0005, RSlopePerK=1e-3, MirrorRatio=0.5)
+    reads = bench.run_model(str(tmp_path), parameters, 37.0, 1.8, 1.35)
+    assert reads["model_mid"] == pytest.approx(0.5 * (0.061 + 0.0005) / 1.01e6, rel=1e-6)
+
+
+def test_model_collapses_without_headroom(tmp_path):
+    reads = bench.run_model(str(tmp_path), NOMINAL, 27.0, 1.8, 1.70)
+    assert reads["model_mid"] == pytest.approx(0.5 * 60e-9, rel=1e-6)
+    reads = bench.run_model(str(tmp_path), NOMINAL, 27.0, 1.8, 1.90)
+    assert reads["model_mid"] == 0.0
+
+
+def test_model_follows_the_trim_law(tmp_path):
+    reads = bench.run_model(str(tmp_path), NOMINAL, 27.0, 1.8, 1.35, trim=0)
+    assert reads["model_mid"] == pytest.approx(60e-9 * 64 / 96, rel=1e-6)
+    reads = bench.run_model(str(tmp_path), NOMINAL, 27.0, 1.8, 1.35, trim=63)
+    assert reads["model_mid"] == pytest.approx(60e-9 * 127 / 96, rel=1e-6)
+
+
+def test_model_reads_vforce_in_test_mode(tmp_path):
+    reads = bench.run_model(str(tmp_path), NOMINAL, 27.0, 1.8, 1.35, test_mode=1, vforce=0.900)
+    assert reads["model_low"] == pytest.approx(90e-9, rel=1e-6)
+    assert reads["model_high"] == pytest.approx(90e-9, rel=1e-6)
+
+
+def test_model_bench_refuses_an_unknown_pin(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bench.model_reads(str(tmp_path), NOMINAL, [{"vsense": 0.87}])

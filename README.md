@@ -117,26 +117,32 @@ confirm.
 |---|---|
 | spice/ | one block a file, hand-written; orcvi_trimdac and orcvi_pseudor are typed out by their scripts in tools/ |
 | layout/ | the klayout.db scripts of the drawn V-to-I core (orcvi_ota2, orcvi_pseudor, orcvi_mirror, and orcvi_vi placing them) and the script that renders its picture |
-| rtl/ | orcvi_tap, the test-access logic |
-| benches/ | ngspice benches and the scripts that read their data |
+| rtl/ | orcvi_tap, the test-access logic, and orcvi_model, the real-number model of the macro |
+| benches/ | ngspice benches, the model, logic and flow benches, and the scripts that read their data |
+| flow/ | the OpenROAD flow configuration, constraints and per-corner timing script of orcvi_tap |
 | tester/ | the two-point gain-trim calculation |
-| tests/ | the Icarus test of orcvi_tap, pytest cases, the planted faults, the crossings configuration |
-| tools/ | netlist scripts and the transfer plot |
+| tests/ | the Icarus test of orcvi_tap, pytest cases, the planted faults, and the configurations run outside CI (crossings, every trim code, model coverage) |
+| tools/ | netlist scripts, plots and the writers of the records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes, crossings, layout and transfer pictures |
+| doc/ | datasheet, design review, design notes, crossings, records of the long sweeps, pictures |
 
 ## Running
 
 The project needs `signoff`, ngspice 45 with its XSPICE co-simulation library, Icarus Verilog 13,
-Python 3 with pytest, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and the SKY130
-kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run that ends in SIGNOFF PASS
+Verilator 5, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with pytest (and
+matplotlib for the plots), KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and the
+SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run that ends in SIGNOFF PASS
 is signed off, and SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
 make test       # Icarus test of orcvi_tap and the pytest cases
 make sim        # builds the co-simulated logic and the layout, then signoff run signoff/orcvi.toml
 make layout     # writes build/gds/orcvi_vi.gds and one GDS for each drawn leaf
+make flow       # the OpenROAD flow of orcvi_tap alone, in build/flow
 make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
+make trim-codes      # outside CI: every trim code at three corners, doc/records/trim_codes.rst
+make model-coverage  # outside CI: model against transistors at tt, doc/records/model_coverage.rst
+make trim-yield      # outside CI, after make sim: 1,000 model dies trimmed, doc/records/trim_yield.rst
 ```
 
 `signoff run signoff/orcvi_vi.toml` signs off the drawn core alone: DRC, LVS and extraction of
