@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcvi.toml
 
-.PHONY: all build setup test tap pytest sim layout crossings flow trim-codes model-coverage trim-yield clean
+.PHONY: all build setup test tap pytest sim layout crossings flow logic trim-codes model-coverage trim-yield clean
 
 all: build
 
@@ -27,6 +27,11 @@ sim: setup build layout
 
 layout:
 	"$${PYTHON_EXE:-python3}" layout/orcvi_vi.py
+
+# Verilator bench of orcvi_tap around the model, and its Icarus reset test, in build/logic
+logic:
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/logic_reset.py
 
 # OpenROAD flow of orcvi_tap, run in build/flow
 flow:

@@ -74,8 +74,10 @@ First review
      - A doubled 17th edge after a 16-bit key, or a wrapping counter, enters test mode.
      - Entry on exactly the key's edges with no select field, a 2-edge select frame accepted
        only in test mode, a saturating counter.
-     - ``tests/run_tap.sh`` (directed Icarus test). The Verilator bench with its trial count is
-       not built yet (``logic_bench``, ``logic_trials`` pending).
+     - ``tests/run_tap.sh`` (directed Icarus test), and the ``logic`` bench in Verilator
+       (``logic_bench``, ``logic_trials``), with the fault ``tests/faults/tap_count_wrap.patch``.
+       State: met: 0 failures in 3,282 trials, and the wrapping counter gives 19 failures
+       (``signoff sim`` of the logic bench on 2026-12-25).
    * - DR9
      - check that cannot fail
      - With the start-up device open the ramp still starts the core, and settling against the
@@ -189,5 +191,7 @@ ran short simulations of their own.
        held low while VDD rises.
      - rst_n from the chip's power-on reset, as an integration requirement in the datasheet; a
        reset test that shows every output known after reset.
-     - Open: the Icarus reset test and the datasheet are not built yet (``logic_reset``,
-       ``datasheet`` in ``signoff/pending``).
+     - ``logic_reset`` bench in Icarus (``logic_reset``, ``logic_reset_outputs``) and the
+       datasheet's integration requirements. State: met: 0 unknown of 3 output bits after reset,
+       with all 3 unknown before it (``signoff sim`` of the reset test on 2026-12-25); the
+       datasheet asks for rst_n from the chip's power-on reset.

@@ -224,3 +224,13 @@ Path objects in OpenROAD's Tcl
 Reading the endpoint_clock_pin property of a path to an output port, and reading path points
 after set_cmd_units, both ended OpenROAD with signal 11. The timing script therefore reads only
 the text of report_worst_slack, check_setup and report_checks, and the bench parses that text.
+
+Idle level of frames in test mode
+---------------------------------
+
+The description of the test access attaches the rule that test_data must be low before the
+frame and at the deciding edge to entry alone, while orcvi_tap refuses every frame that test_data
+does not bracket low, and in test mode a refused frame leaves test mode. A reference with the rule
+on entry alone gave 73 failed cases of 4,700 in the logic bench on the unpatched RTL, all of them
+keys and select frames sent from test mode with test_data high before or after. We kept the RTL's
+rule, which is the DR12 fix and fails safe, and the bench's reference follows it.

@@ -98,11 +98,12 @@ gives each block's shortest bench at the crossings of supply, temperature and pa
 ## Test access
 
 A frame is test_en high, with test_data shifted in MSB first on each rising test_clk edge. The
-block decides on the first rising edge with test_en low. In normal mode exactly 17 edges equal to
-the key 1_0101_0101_0101_0101 enter test mode, provided test_data was low at the last edge before
-the frame and is low at the deciding edge. In test mode a 2-edge frame selects the ATEST node
-(0 none, 1 VSUB, 2 VREFI, 3 bias monitor), the key again keeps test mode with ATEST off, and any
-other frame leaves test mode. rst_n clears the block.
+block decides on the first rising edge with test_en low. A frame is refused, in either mode,
+unless test_data is low at the last edge before it and at the deciding edge. In normal mode
+exactly 17 edges equal to the key 1_0101_0101_0101_0101 enter test mode. In test mode a 2-edge
+frame selects the ATEST node (0 none, 1 VSUB, 2 VREFI, 3 bias monitor), the key again keeps test
+mode with ATEST off, and any other frame, a refused one included, leaves test mode. rst_n clears
+the block.
 
 ## Trim procedure
 

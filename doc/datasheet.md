@@ -1,0 +1,209 @@
+# orcvi datasheet
+
+orcvi is a voltage-to-current converter hard macro in SKY130 on the 1.8 V devices. It turns a
+body-temperature sensor's 820 to 920 mV into 10 to 110 nA at 1 uA/V for a PPG current front end,
+
+    IOUT = 1 uA/V x (VIN - VREF810),    VREF810 = 810 mV,
+
+so the 10 nA pedestal keeps the output off zero at an untrimmed negative offset. It runs on one
+supply of 1.62 to 1.98 V from 0 to 70 C. The gain is trimmed once on the tester through a 6-bit
+code, and a serial key opens a test mode in which the tester forces the input and reads internal
+nodes.
+
+## Block diagram
+
+```
+ VIN ----[R2a/R4a]--+                          VREF810 --[R1]--+
+ VFORCE -[R2b/R4b]--+--mux--(+)OTA1--SF--+-- VSUB --(-)OTA2    |
+                            (-)----------+--[R3]---------------+
+                                           node A --(+)OTA2--> pass and IOUT devices --> IOUT
+                    VREFI (refbuf, 7/8 of VREF810) <-- pseudo-resistor <-- node A <-- pass device
+                    servo: replica string, Vx, ICTRL <-- trim DAC <-- PTAT-shaped bias
+ ATEST <-mux- VSUB, VREFI, bias monitor      TRIM[5:0], rst_n/test_clk/test_en/test_data -> orcvi_tap
+```
+
+A unity-gain difference amplifier subtracts VREF810 above an internal level VREFI (709 mV), so
+VSUB = VIN - VREF810 + VREFI. OTA2 forces VSUB onto node A through a PMOS pass device, across a
+pseudo-resistor of 1 MOhm made of three cells of nfet_01v8_lvt in deep n-well. A servo holds a
+replica string at Vx while it carries ICTRL, so R = Vx/ICTRL, and the trim DAC sets
+ICTRL = Iu (64 + code). A wide-swing cascode mirror copies the pass current to IOUT, 1:1.
+
+## Pins
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply |
+| VIN | analog in | 0.82 to 0.92 V | sensor output, draws at most 0.21 uA |
+| VREF810 | analog in | 0.810 V | must source up to 0.32 uA |
+| VFORCE | analog in | 0.82 to 0.92 V in test mode | may be grounded in the product |
+| IOUT | current out | 10 to 110 nA | into a node 0.3 to 0.6 V below VDD |
+| ATEST | analog out | selected node | for the tester's meter |
+| TRIM5 to TRIM0 | digital in | static | trim code, from the chip's fuses or registers |
+| rst_n, test_clk, test_en, test_data | digital in | 1.8 V CMOS | test access (orcvi_tap) |
+| test_mode, atest_sel[1:0] | digital out of orcvi_tap | 1.8 V CMOS | drive the macro's mux |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max |
+|---|---|---|---|
+| VDD | 1.62 V | 1.80 V | 1.98 V |
+| Temperature | 0 C | 27 C | 70 C |
+| VIN | 0.82 V | | 0.92 V |
+| VREF810 | | 0.810 V | |
+| IOUT node | VDD - 0.6 V | VDD - 0.45 V | VDD - 0.3 V |
+| test_clk | | 1 MHz | 10 MHz (timing closed at 100 ns) |
+
+## Integration requirements
+
+- rst_n must be held low by the chip's power-on reset until VDD is up. orcvi_tap has no reset of
+  its own, so without it test_mode can start set and route the VFORCE divider into OTA1.
+- VREF810 must source up to 0.32 uA (ff_hot, VIN at 820 mV) with the 810 mV held. Its error
+  enters the output at 1 nA/mV.
+- VFORCE may be left grounded in the product. Its divider then draws up to 0.70 uA out of the
+  pin, which the reference buffer supplies, and the output moves by less than 0.001 nA.
+- The front end must hold IOUT's node between VDD - 0.6 V and VDD - 0.3 V.
+- The trim code must be static while the macro is in use. A change settles like a start-up.
+- VIN, VREF810 and VFORCE were simulated through 1 kOhm of source impedance, VFORCE and ATEST
+  with 100 pF more, and the logic pins through 50 Ohm with 2 ns edges.
+
+## Electrical characteristics
+
+Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 4065202
+on 2026-12-25, except where the row names another run. OTA2, the pseudo-resistor and the mirror
+ran from their extracted layouts (capacitance only), the other leaves from their schematics with
+junction areas and wire-load estimates. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors).
+"After trim" means the tester's trim at 27 C and 1.80 V, then the figure at the row's temperature
+and supply.
+
+| Parameter | Limit | Typical (tt) | Worst | Worst at |
+|---|---|---|---|---|
+| Output at 870 mV, code 32, before trim | 54 to 66 nA | 60.35 nA | 60.35 nA | tt |
+| Output at 870 mV after trim | 54 to 66 nA | 60.35 nA | 59.88 nA | ss_cold |
+| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | 0.36% | 0.90% | ss_cold, 0 C, 1.98 V |
+| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.08% | ss_cold |
+| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | | 0.21% | ff_hot |
+| Nonlinearity against the best-fit line, 820 to 920 mV | 1 nA | 0.034 nA | 0.12 nA | ss_cold |
+| Output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | 0.034 nA | 0.11 nA | ff_hot |
+| Trim codes left at either end | 4 | 31 | 19 | ff_hot |
+| Trim codes left, every one of 10 mismatch samples | 4 | | 11 | ss_cold |
+| Largest resistance step between neighbouring codes | 3% | 1.56% | 1.56% | ff_hot |
+| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.81 mV | | tt |
+| Supply current | 30 uA | 10.4 uA | | tt |
+| Phase margin, subtractor loop | 55 deg | | 63.4 deg | ff_hot |
+| Phase margin, V-to-I loop | 55 deg | | 66.9 deg | ff_hot |
+| Phase margin, reference buffer loop | 55 deg | | 64.1 deg | ff_hot |
+| Phase margin, pseudo-resistor servo loop | 55 deg | | 64.1 deg | ss_cold |
+| Phase margin, CTAT follower loop of the bias | 55 deg | | 66.1 deg | ff_hot |
+| Settling after a 10 us or 1 ms supply ramp | 1000 us | 3.7 to 107 us | 504 us | ss_cold, 10 us ramp |
+| Settling from a zero-current bias state | 1000 us | 162 us | 391 us | ss_cold |
+| Test mode against normal mode, same input | 0.5 nA | 0 nA | 0 nA | every corner |
+| Same at 920 mV, 3 sigma of 20 mismatch samples | 0.5 nA | 0.15 nA | | tt |
+| Output change with VFORCE grounded, normal mode | 0.5 nA | 0.0002 nA | 0.0006 nA | ss_cold |
+| Output change with VIN grounded, test mode | 0.5 nA | 0.0002 nA | 0.0003 nA | tt |
+| Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0004 nA | 0.045 nA | ff_hot |
+| Model against transistors, 820 to 920 mV, 0 to 70 C, supply | 1.5 nA | | 0.36 nA | tt, 70 C, 1.98 V |
+
+The model rows come from the model bench (`signoff sim` at each of the three corners on
+2026-12-25) and from the model coverage record (`make model-coverage`), both on the same
+circuits. The untrimmed output at ss_cold and ff_hot (53.8 and 69.4 nA at code 32, from the same
+model bench run) lies outside 54 to 66 nA before trim, which is what the trim is for.
+
+## Curves
+
+Transfer after trim at the three corners, from the trim bench's data (`python3
+tools/plot_transfer.py build/signoff/orcvi`):
+
+![Transfer after trim](transfer.png)
+
+Gain error after the 27 C trim against temperature and supply (`python3 tools/plot_gain_error.py
+build/signoff/orcvi`):
+
+![Gain error after trim](gain_error.png)
+
+Resistance steps over the 64 trim codes, from the trim DAC bench (`python3
+tools/plot_trim_steps.py build/signoff/orcvi`):
+
+![Trim steps](trim_steps.png)
+
+The drawn V-to-I core (OTA2, pseudo-resistor and mirror), rendered from `make layout` by
+`layout/render.py`:
+
+![orcvi_vi layout](orcvi_vi_layout.png)
+
+## Test access
+
+orcvi_tap decodes frames. A frame is test_en high. Each rising test_clk edge inside it shifts
+test_data in, MSB first. The block decides on the first rising edge with test_en low. A frame is
+refused, in either mode, unless test_data is low at the last edge before it and at the deciding
+edge. A refused frame counts as "any other frame" below.
+
+| Mode | Frame | Effect |
+|---|---|---|
+| normal | exactly 17 edges equal to the key 1_0101_0101_0101_0101 | enters test mode, ATEST on no node |
+| normal | any other frame | nothing |
+| test | exactly 2 edges, bits S1 S0 | atest_sel = S1 S0 |
+| test | the key again | stays in test mode, ATEST on no node |
+| test | any other frame | leaves test mode |
+| any | rst_n low | normal mode, ATEST on no node |
+
+| atest_sel | ATEST |
+|---|---|
+| 0 | no node |
+| 1 | VSUB |
+| 2 | VREFI |
+| 3 | bias monitor (diagnosis only, never read during a trim) |
+
+In test mode the VFORCE divider drives OTA1 in place of the VIN divider. VSUB and VREFI are
+loop-driven, so the tester's meter on ATEST moves no output.
+
+## Tester procedure
+
+1. Power up with rst_n low, raise VDD to 1.80 V at 27 C, then release rst_n. Set TRIM to 32
+   (100000) and hold IOUT's node at VDD - 0.45 V.
+2. Shift in the key frame at 1 MHz, inputs changing on the falling test_clk edge: test_data low
+   for at least one edge with test_en low, then test_en high for 17 rising edges with test_data
+   1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, then test_en low with test_data low for the
+   deciding edge. Levels are 0 and VDD.
+3. Check entry: with VIN at either end of its range, force VFORCE to the other end and see IOUT
+   follow VFORCE.
+4. Optionally send a select frame (2 edges, 01 for VSUB or 10 for VREFI) and read ATEST. VSUB less
+   VREFI should be VFORCE less 810 mV within a few mV. Send 00 to release ATEST.
+5. Force VFORCE to 830 mV and then 910 mV, and read IOUT at each after it settles (allow 1 ms).
+6. Compute the code: `python3 -m tester.trim 0.830 I1 0.910 I2`, with the currents in amperes.
+   It prints `code = N` and refuses readings that are not two numeric pairs, equal voltages, a
+   gain that is not positive, or a code outside 0 to 63. It picks the code whose gain,
+   G(code) = G(32) (64 + code)/96, is nearest 1 uA/V.
+7. Write the code to TRIM (fuses or register), force 830 and 910 mV again, and read IOUT.
+8. Leave test mode with any frame other than the key and a select frame (for example a single
+   edge), or with rst_n.
+
+Screening limits, each a reason to reject the die:
+
+| Step | Limit |
+|---|---|
+| 3 | IOUT follows VFORCE (test mode entered) |
+| 6 | tester.trim returns a code, and the code is 4 to 59 (4 codes left at either end) |
+| 7 | gain (I2 - I1)/80 mV within 1 uA/V ± 2% |
+| 7 | IOUT at 870 mV, interpolated from the two reads, within 54 to 66 nA |
+
+The ± 2% screen leaves the rest of the 5% for temperature, supply and the string's drift after
+trim, whose simulated worst case is 1.08% over the mismatch samples.
+
+## What was not run
+
+- Noise: ngspice's devices are silent in transient and no .noise run is part of the sign-off.
+  The KLU solver used for every run breaks .noise.
+- Only the V-to-I core (OTA2, pseudo-resistor, mirror) is drawn. The bias, trim DAC, reference
+  buffer, OTA1, follower, resistor network and mux ran from their schematics with wire-load
+  estimates, and the V-to-I bench of the drawn core (0.152 nA of nonlinearity against 1 nA) stays
+  open because its bias and DAC have no layout.
+- The p-well to deep n-well junctions of the pseudo-resistor islands are counted in the design
+  notes, not in the extracted netlist, because LVS refuses them in the drawn cell.
+- Mismatch ran at the corners that each row names (offset at tt, string tracking at tt and
+  ss_cold, trim at ss_cold and ff_hot), with fixed seeds, not at every corner.
+- The crossings of the ranges (fast and hot at low supply, slow and cold at high supply, passives
+  against transistors, sf and fs) ran once outside CI on nominal devices (Crossings of the
+  ranges).
+- Antennas, the voltage across each device and electromigration are not checked.
+- The trim yield over model dies (`make trim-yield`) draws offset and string spread only.
