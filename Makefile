@@ -50,6 +50,8 @@ trim-codes: layout
 
 # Outside CI: the model against the transistors over the input, temperature and supply at tt
 model-coverage: setup layout
+	mkdir -p build/signoff
+	$(PYTHON) tools/tree.py > build/signoff/coverage.tree
 	signoff run tests/coverage.toml --out build/signoff/coverage
 	$(PYTHON) tools/record_coverage.py build/signoff/coverage doc/records/model_coverage.rst
 

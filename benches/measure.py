@@ -122,19 +122,25 @@ def trimdac_figures(codes, current):
     }
 
 
-def trim_figures(vin, iout, iload, low=0.820, high=0.920, middle=0.870, gain=1e-6):
-    """Figures of a trimmed die: full-scale gain error, nonlinearity, output and compliance."""
+def trim_gain_figures(vin, iout, low=0.820, high=0.920, middle=0.870, gain=1e-6):
+    """Full-scale gain error and mid-scale output of a trimmed die."""
     span = value_at(vin, iout, high) - value_at(vin, iout, low)
     if span <= 0:
         raise MeasureError(f"the output falls over the input range ({span:g} A)")
-    if len(iload) < 2:
-        raise MeasureError("the load sweep needs two or more points")
     return {
         "iout_mid_na": value_at(vin, iout, middle) * 1e9,
         "gain_error_pct": abs(span / (gain * (high - low)) - 1) * 100,
-        "inl_na": nonlinearity(vin, iout) * 1e9,
-        "compliance_na": (max(iload) - min(iload)) * 1e9,
     }
+
+
+def trim_figures(vin, iout, iload, low=0.820, high=0.920, middle=0.870, gain=1e-6):
+    """Figures of a trimmed die: full-scale gain error, nonlinearity, output and compliance."""
+    figures = trim_gain_figures(vin, iout, low, high, middle, gain)
+    if len(iload) < 2:
+        raise MeasureError("the load sweep needs two or more points")
+    figures["inl_na"] = nonlinearity(vin, iout) * 1e9
+    figures["compliance_na"] = (max(iload) - min(iload)) * 1e9
+    return figures
 
 
 def supply_change(vin_low, iout_low, vin_high, iout_high, low=0.820, high=0.920, gain=1e-6):

@@ -140,20 +140,34 @@ def supply_sweeps():
     return "\n".join(lines)
 
 
-def trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply=False):
+def mismatch_on(path):
+    """True where the corner's header switches the kit's device mismatch on."""
+    with open(path) as handle:
+        return re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\b", handle.read(), re.I | re.M) is not None
+
+
+def trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply=False, full=True):
     header = header_text(header_path, temp, vdd)
-    analyses = ("dc VSENSE 0.82 0.92 0.005\nlet iout = i(VLOAD)\nwrdata sweep.dat iout\n"
-                "alter VSENSE dc=0.92\n"
-                f"dc VLOAD {vdd - 0.6:.4f} {vdd - 0.3:.4f} 0.01\nlet iout = i(VLOAD)\nwrdata load.dat iout\n"
-                "alter VSENSE dc=0.87\n")
+    if full:
+        analyses = ("dc VSENSE 0.82 0.92 0.005\nlet iout = i(VLOAD)\nwrdata sweep.dat iout\n"
+                    "alter VSENSE dc=0.92\n"
+                    f"dc VLOAD {vdd - 0.6:.4f} {vdd - 0.3:.4f} 0.01\nlet iout = i(VLOAD)\nwrdata load.dat iout\n"
+                    "alter VSENSE dc=0.87\n")
+    else:
+        # A mismatch sample is judged on its gain error and code margin alone, which need the
+        # output at the ends and the middle of the range, so the INL and load sweeps are left out.
+        analyses = "dc VSENSE 0.82 0.92 0.05\nlet iout = i(VLOAD)\nwrdata sweep.dat iout\n"
     if supply:
         analyses += supply_sweeps() + "\n"
     analyses += (f"alterparam vdd={TRIM_VDD}\nreset\noption temp={TRIM_TEMP:g}\n" + witness_line())
     simulate("trimmed", deck(header, netlist, code, False, analyses), folder)
     sweep = measure.read_table(os.path.join(folder, "sweep.dat"))
-    load = measure.read_table(os.path.join(folder, "load.dat"))
-    figures = measure.trim_figures(measure.column(sweep, "v-sweep"), measure.column(sweep, "iout"),
-                                   measure.column(load, "iout"))
+    vin, iout = measure.column(sweep, "v-sweep"), measure.column(sweep, "iout")
+    if full:
+        load = measure.read_table(os.path.join(folder, "load.dat"))
+        figures = measure.trim_figures(vin, iout, measure.column(load, "iout"))
+    else:
+        figures = measure.trim_gain_figures(vin, iout)
     if supply:
         reads = []
         for name in ("supply_low", "supply_high"):
@@ -185,7 +199,8 @@ def main():
     try:
         code, witness_read = tester_code(folder, header_path, netlist)
         supply = abs(temp - TRIM_TEMP) < 1e-9 and abs(vdd - TRIM_VDD) < 1e-9
-        figures, witness_trimmed = trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply)
+        figures, witness_trimmed = trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply,
+                                                    full=not mismatch_on(header_path))
         same_draw(witness_read, witness_trimmed)
         figures["witness_read_mv"] = witness_read
         figures["witness_trimmed_mv"] = witness_trimmed

@@ -345,3 +345,26 @@ def test_vi_refuses_a_falling_output():
     step = [0.01 + 0.005 * k for k in range(21)]
     with pytest.raises(measure.MeasureError):
         measure.vi_figures(step, [-1e-6 * v for v in step])
+
+
+def test_trim_gain_figures_from_three_points():
+    vin = [0.82, 0.87, 0.92]
+    figures = measure.trim_gain_figures(vin, [1.02e-6 * (v - 0.81) for v in vin])
+    assert figures["gain_error_pct"] == pytest.approx(2.0)
+    assert figures["iout_mid_na"] == pytest.approx(61.2)
+    figures = measure.trim_gain_figures(vin, [0.98e-6 * (v - 0.81) for v in vin])
+    assert figures["gain_error_pct"] == pytest.approx(2.0)
+
+
+def test_trim_gain_figures_refuse_a_falling_output():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_gain_figures([0.82, 0.87, 0.92], [1e-7, 6e-8, 1e-8])
+
+
+def test_trim_figures_agree_with_the_gain_figures():
+    vin = [0.82 + 0.005 * k for k in range(21)]
+    iout = [1.01e-6 * (v - 0.81) for v in vin]
+    full = measure.trim_figures(vin, iout, [1.1e-7, 1.1e-7])
+    short = measure.trim_gain_figures(vin, iout)
+    assert full["gain_error_pct"] == pytest.approx(short["gain_error_pct"])
+    assert full["iout_mid_na"] == pytest.approx(short["iout_mid_na"])

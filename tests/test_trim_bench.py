@@ -91,3 +91,20 @@ def test_supply_sweeps_run_at_27_c_and_both_supplies():
     text = bench.supply_sweeps()
     assert "alterparam vdd=1.62" in text and "alterparam vdd=1.98" in text
     assert text.count("option temp=27") == 2
+
+
+def test_mismatch_is_read_from_the_kit_switch(tmp_path):
+    on = tmp_path / "on.spice"
+    on.write_text("* ss_cold sample 1\n.param MC_MM_SWITCH=1\n.temp 0\n")
+    off = tmp_path / "off.spice"
+    off.write_text("* ss_cold\n.param MC_MM_SWITCH=0\n.temp 0\n")
+    bare = tmp_path / "bare.spice"
+    bare.write_text("* tt\n.temp 27\n")
+    assert bench.mismatch_on(str(on))
+    assert not bench.mismatch_on(str(off))
+    assert not bench.mismatch_on(str(bare))
+
+
+def test_mismatch_switch_of_a_missing_header_fails(tmp_path):
+    with pytest.raises(OSError):
+        bench.mismatch_on(str(tmp_path / "none.spice"))

@@ -2,7 +2,6 @@
 import csv
 import datetime
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,15 +20,17 @@ def main(argv):
     if not rows:
         print(f"record_coverage.py: {table} holds no rows", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
-                             capture_output=True, text=True).stdout.strip()
-    tree = f"on the working tree over commit {commit}, which held changes not yet committed" if changed \
-        else f"at commit {commit}"
+    # The tree is the one the run started on, written beside the run by make model-coverage.
+    stamp = os.path.join(os.path.dirname(run), os.path.basename(run) + ".tree")
+    if not os.path.isfile(stamp):
+        print(f"record_coverage.py: no {stamp}, so the run's tree is unknown", file=sys.stderr)
+        return 1
+    with open(stamp) as handle:
+        tree = handle.read().strip()
     worst = max(rows, key=lambda row: abs(float(row["error_na"])))
     misses = [row for row in rows if abs(float(row["error_na"])) > LIMIT_NA]
-    lines = ["Model coverage at tt", "====================", "",
+    lines = [".. Written by tools/record_coverage.py; rerun make model-coverage to change it.", "",
+             "Model coverage at tt", "====================", "",
              f"Command: ``make model-coverage``, run on {datetime.date.today().isoformat()} {tree}.", "",
              "The model bench's block runs at tt (27 C, 1.80 V) set the model's parameters. The whole chain on "
              "transistors then runs at code 32 over 820 to 920 mV in 20 mV steps, at 0, 27 and 70 C and 1.62, "

@@ -6,6 +6,7 @@ import math
 import os
 import random
 import re
+import shlex
 import statistics
 import subprocess
 import sys
@@ -13,10 +14,12 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import measure  # noqa: E402
 import model  # noqa: E402
 from tester import trim  # noqa: E402
+from tree import described  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPS = (0.0, 27.0, 70.0)
@@ -178,17 +181,14 @@ def summary(dies):
 
 # RECORD
 
-def record(run, spreads, results, count, seed, command):
-    commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
-                             capture_output=True, text=True).stdout.strip()
-    tree = f"on the working tree over commit {commit}, which held changes not yet committed" if changed \
-        else f"at commit {commit}"
-    lines = ["Trim yield of model dies", "========================", "",
+def record(run, spreads, results, count, seed, command, about=None):
+    tree = described()
+    source = about or f"the sign-off run in {os.path.relpath(run, ROOT)}"
+    lines = [".. Written by tools/trim_yield.py; rerun make trim-yield to change it.", "",
+             "Trim yield of model dies", "========================", "",
              f"Command: ``{command}``, run on {datetime.date.today().isoformat()} {tree}.", "",
              f"We drew {count} dies at each corner (seed {seed}) on the real-number model, with its parameters "
-             f"from the model bench of the sign-off run in {os.path.relpath(run, ROOT)}. Each die takes an "
+             f"from the model bench of {source}. Each die takes an "
              "input-referred offset and a string resistance from Gaussians whose sigmas are those of that run's "
              f"mismatch samples: offset {spreads['offset_sigma_v'] * 1e3:.3f} mV from {spreads['samples']} "
              "transfer samples at tt, and the string from the spread of their gain, scaled at ss_cold by "
@@ -214,6 +214,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "yield"))
     parser.add_argument("--record", default=os.path.join(ROOT, "doc", "records", "trim_yield.rst"))
+    parser.add_argument("--about", help="words for the sign-off run in the record")
     args = parser.parse_args(argv)
     try:
         spreads = spread(args.run)
@@ -230,9 +231,9 @@ def main(argv=None):
         print(f"trim_yield.py: {error}", file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(args.record), exist_ok=True)
-    command = "make trim-yield"
+    command = " ".join(["python3", "tools/trim_yield.py"] + [shlex.quote(arg) for arg in (argv or sys.argv[1:])])
     with open(args.record, "w") as handle:
-        handle.write(record(args.run, spreads, results, args.dies, args.seed, command))
+        handle.write(record(args.run, spreads, results, args.dies, args.seed, command, args.about))
     for corner in CORNERS:
         print(corner, results[corner])
     return 0

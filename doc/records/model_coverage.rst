@@ -1,7 +1,9 @@
+.. Written by tools/record_coverage.py; rerun make model-coverage to change it.
+
 Model coverage at tt
 ====================
 
-Command: ``make model-coverage``, run on 2026-12-25 on the working tree over commit 4065202, which held changes not yet committed.
+Command: ``make model-coverage``, run on 2026-12-25 on the working tree over commit 0324f19, which held changes not yet committed.
 
 The model bench's block runs at tt (27 C, 1.80 V) set the model's parameters. The whole chain on transistors then runs at code 32 over 820 to 920 mV in 20 mV steps, at 0, 27 and 70 C and 1.62, 1.80 and 1.98 V, with IOUT's node 0.45 V below VDD through 10 kOhm, and the model is read at each point with the node voltage that the transistors gave. The three drawn leaves ran from their extracted layouts, the other leaves from their schematics.
 

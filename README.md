@@ -24,14 +24,12 @@ ICTRL = 1 nA x (64 + code) at tt. A wide-swing cascode mirror copies the pass cu
 
 ## Results
 
-Figures from `signoff run signoff/orcvi.toml -j 8` on 2026-12-25, at the circuits of commit
-8b7c3f0. OTA2, the pseudo-resistor and the mirror ran from their extracted layouts (capacitance
-only); the other leaves ran from their schematics, which carry junction areas and wire-load
-estimates. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with
-the temperature and supply points that each row names. That run had no co-simulated logic built,
-so its test-mode rows gave no value and it ended SIGNOFF FAIL. The four test-mode rows come from
-`.ci/run` on a clean clone of commit 845d98b, with the same circuits, which builds the logic
-first; its run of signoff/orcvi.toml ended SIGNOFF OPEN.
+Figures from `.ci/run` on a clean clone of commit 0324f19 on 2026-12-25, whose run of
+signoff/orcvi.toml ended SIGNOFF PASS and whose run of signoff/orcvi_vi.toml ended SIGNOFF OPEN
+(one row pending, below). OTA2, the pseudo-resistor and the mirror ran from their extracted
+layouts (capacitance only); the other leaves ran from their schematics, which carry junction
+areas and wire-load estimates. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot
+(1.98 V, 70 C), with the temperature and supply points that each row names.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
@@ -60,10 +58,22 @@ first; its run of signoff/orcvi.toml ended SIGNOFF OPEN.
 | Same at 920 mV, mean ± 3 sigma of 20 mismatch samples | at most 0.5 nA | -0.18 to 0.15 nA | tt |
 | Test mode entered by the key, d_cosim of orcvi_tap | 1 | 1 | every corner |
 | Output change with VIN grounded, test mode | at most 0.5 nA | 0.001 nA | ss_cold |
+| Model against transistors at 870 mV, code 32 | at most 1.5 nA | 0.045 nA | ff_hot |
+| Model output at 870 mV, code 32 | 54 to 66 nA | 60.35 nA | tt |
+| Failed checks of the Verilator bench of orcvi_tap | 0 | 0 in 3,282 trials | |
+| Output bits unknown after reset in Icarus | 0 of at least 3 | 0 of 3 | |
+| Setup / hold slack of the routed orcvi_tap, slow corner, 5% derate | at least 0 ns | 68.05 / 0.92 ns | ss_100C_1v60, max RC |
+| Setup / hold slack, fast corner | at least 0 ns | 69.34 / 0.28 ns | ff_n40C_1v95, min RC |
+| Routing violations of orcvi_tap | 0 | 0 | |
+| Derate applied by the timing | at least 5% | 5.0% | |
 
-Rows from the pseudo-resistor string down are the project's own. The transfer after trim at the
-three corners, from the trim bench's data of that run (`python3 tools/plot_transfer.py
-build/signoff/orcvi`):
+Rows from the pseudo-resistor string to the VIN-grounded row, and the model's output row, are
+the project's own. The four planted faults are caught: the start-up fault by startup_zero, the
+trim DAC with 48 base units by the model's output row (the model read 50.36 nA and K0 = 48.0),
+the wrapping edge counter by the logic bench (19 failures), and the pseudo-resistor island out of
+its deep n-well by LVS. The transfer after trim at the three corners, from the trim bench's data
+of that run (`python3 tools/plot_transfer.py RUN`, where RUN is the run's folder,
+build/signoff/orcvi):
 
 ![Transfer after trim](doc/transfer.png)
 
@@ -77,9 +87,11 @@ layout` by `layout/render.py`:
 
 ![orcvi_vi layout](doc/orcvi_vi_layout.png)
 
-The real-number model, the Verilator bench of orcvi_tap, its reset test and its OpenROAD flow
-are not built yet, so their rows are not measured. Rows that are not met yet, and parts not built
-yet, are listed in `signoff/pending` with their reasons. The document Crossings of the ranges
+The datasheet (doc/datasheet.md) gives the pins, the integration requirements, the
+characteristics and the tester procedure. The records of the long sweeps are in doc/records/:
+every trim code at three corners, the model against the transistors over the input, temperature
+and supply at tt, and the trim yield of 1,000 model dies. Rows that are not met yet are listed in
+`signoff/pending` with their reasons. The document Crossings of the ranges
 gives each block's shortest bench at the crossings of supply, temperature and passives.
 
 ## Pins

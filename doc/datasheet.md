@@ -68,8 +68,8 @@ ICTRL = Iu (64 + code). A wide-swing cascode mirror copies the pass current to I
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 4065202
-on 2026-12-25, except where the row names another run. OTA2, the pseudo-resistor and the mirror
+Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 0324f19
+on 2026-12-25 (SIGNOFF PASS), except where the row names another run. OTA2, the pseudo-resistor and the mirror
 ran from their extracted layouts (capacitance only), the other leaves from their schematics with
 junction areas and wire-load estimates. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors).
@@ -95,34 +95,38 @@ and supply.
 | Phase margin, reference buffer loop | 55 deg | | 64.1 deg | ff_hot |
 | Phase margin, pseudo-resistor servo loop | 55 deg | | 64.1 deg | ss_cold |
 | Phase margin, CTAT follower loop of the bias | 55 deg | | 66.1 deg | ff_hot |
-| Settling after a 10 us or 1 ms supply ramp | 1000 us | 3.7 to 107 us | 504 us | ss_cold, 10 us ramp |
-| Settling from a zero-current bias state | 1000 us | 162 us | 391 us | ss_cold |
+| Settling after a 10 us or 1 ms supply ramp | 1000 us | 107 and 387 us | 504 us | ss_cold, 10 us ramp |
+| Settling from a zero-current bias state | 1000 us | 239 us | 391 us | ss_cold |
 | Test mode against normal mode, same input | 0.5 nA | 0 nA | 0 nA | every corner |
-| Same at 920 mV, 3 sigma of 20 mismatch samples | 0.5 nA | 0.15 nA | | tt |
-| Output change with VFORCE grounded, normal mode | 0.5 nA | 0.0002 nA | 0.0006 nA | ss_cold |
-| Output change with VIN grounded, test mode | 0.5 nA | 0.0002 nA | 0.0003 nA | tt |
+| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples | 0.5 nA | -0.18 to 0.15 nA | | tt |
+| Output change with VFORCE grounded, normal mode | 0.5 nA | -0.0002 nA | -0.0006 nA | ss_cold |
+| Output change with VIN grounded, test mode | 0.5 nA | -0.0003 nA | -0.001 nA | ss_cold |
 | Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0004 nA | 0.045 nA | ff_hot |
 | Model against transistors, 820 to 920 mV, 0 to 70 C, supply | 1.5 nA | | 0.36 nA | tt, 70 C, 1.98 V |
+| Trim yield of 1,000 model dies, 5% after trim | | 100% | 100% | every corner |
 
-The model rows come from the model bench (`signoff sim` at each of the three corners on
-2026-12-25) and from the model coverage record (`make model-coverage`), both on the same
-circuits. The untrimmed output at ss_cold and ff_hot (53.8 and 69.4 nA at code 32, from the same
-model bench run) lies outside 54 to 66 nA before trim, which is what the trim is for.
+The first model row is the model bench of the same run. The second comes from the model coverage
+record (`make model-coverage`, model parameters from tt) and the third from the trim yield record
+(`make trim-yield`, on the model parameters and the mismatch spread of the same run), both in
+doc/records/. The untrimmed output at ss_cold and ff_hot (53.8 and 69.4 nA at code 32, from the
+model bench's transistor run) lies outside 54 to 66 nA before trim, which is what the trim is
+for. The test-access logic closes timing with 68.05 and 0.92 ns of setup and hold slack at the
+slow corner and 69.34 and 0.28 ns at the fast corner, with a 5% derate and no routing violation.
 
 ## Curves
 
 Transfer after trim at the three corners, from the trim bench's data (`python3
-tools/plot_transfer.py build/signoff/orcvi`):
+tools/plot_transfer.py RUN` on the run folder of the same sign-off):
 
 ![Transfer after trim](transfer.png)
 
-Gain error after the 27 C trim against temperature and supply (`python3 tools/plot_gain_error.py
-build/signoff/orcvi`):
+Gain error after the 27 C trim against temperature and supply (`python3 tools/plot_gain_error.py RUN` on the
+run folder of the same sign-off):
 
 ![Gain error after trim](gain_error.png)
 
 Resistance steps over the 64 trim codes, from the trim DAC bench (`python3
-tools/plot_trim_steps.py build/signoff/orcvi`):
+tools/plot_trim_steps.py RUN` on the run folder of the same sign-off):
 
 ![Trim steps](trim_steps.png)
 
