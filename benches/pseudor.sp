@@ -28,6 +28,11 @@ VREP ictrlsrc ictrl 0
 
 XDUT vddb 0 a b ictrl ivx ibias vc vc orcvi_pseudor
 
+* TEMPERATURE PROBE
+* Reads 1 V at 27 C, so that a run at 27 C takes its first sweep as the 27 C reference.
+ITEMP 0 tprobe 1m
+RTEMP tprobe 0 1k tc1=0.01
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -54,12 +59,17 @@ let idd_ua = vecmax(i(VIDD)) * 1e6
 print gate_max_v source_vsd_min_v servo_error_mv idd_ua
 
 * 27 C REFERENCE FOR THE DRIFT
-option temp=27
-dc VNODEA 0.709 0.819 0.005
-let vab = v(a) - v(b)
-let iab = -i(VNODEA)
-let vrep = v(ictrl) - v(b)
-let irep = i(VREP)
-wrdata pseudor_27.dat vab iab vrep irep
+let probe_v = v(tprobe)[0]
+if abs(probe_v - 1) lt 1e-6
+  wrdata pseudor_27.dat vab iab vrep irep
+else
+  option temp=27
+  dc VNODEA 0.709 0.819 0.005
+  let vab = v(a) - v(b)
+  let iab = -i(VNODEA)
+  let vrep = v(ictrl) - v(b)
+  let irep = i(VREP)
+  wrdata pseudor_27.dat vab iab vrep irep
+end
 .endc
 .end

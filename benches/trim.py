@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -22,6 +23,7 @@ SUPPLY_HIGH = 1.98
 # threshold, read at 27 C and 1.80 V in both decks, shows that they drew the same mismatch.
 WITNESS = "@m.xdut.xbias.xm1a.msky130_fd_pr__nfet_01v8[vth]"
 WITNESS_TOLERANCE_MV = 0.01
+LIMITS = os.path.join(ROOT, "signoff", "orcvi.limits.toml")
 
 
 # DECK TEXT
@@ -140,6 +142,28 @@ def supply_sweeps():
     return "\n".join(lines)
 
 
+def corner_point(name, limits=LIMITS):
+    """Temperature and supply of a corner as the limits define it, or None for another corner."""
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for corner in corners:
+        if corner.get("name") == name:
+            return float(corner["temp"]), float(corner["vdd"])
+    return None
+
+
+def full_measurement(header_path, corner, temp, vdd, limits=LIMITS):
+    """Nonlinearity and compliance are rows at each corner's own temperature and supply, on
+    nominal devices. Elsewhere on the gain-error grid, and on mismatch samples, only the gain
+    error and the code are judged, so those runs read the output at 820, 870 and 920 mV alone."""
+    if mismatch_on(header_path):
+        return False
+    point = corner_point(corner, limits)
+    if point is None:
+        return True
+    return abs(temp - point[0]) < 1e-9 and abs(vdd - point[1]) < 1e-9
+
+
 def mismatch_on(path):
     """True where the corner's header switches the kit's device mismatch on."""
     with open(path) as handle:
@@ -154,8 +178,6 @@ def trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply=False,
                     f"dc VLOAD {vdd - 0.6:.4f} {vdd - 0.3:.4f} 0.01\nlet iout = i(VLOAD)\nwrdata load.dat iout\n"
                     "alter VSENSE dc=0.87\n")
     else:
-        # A mismatch sample is judged on its gain error and code margin alone, which need the
-        # output at the ends and the middle of the range, so the INL and load sweeps are left out.
         analyses = "dc VSENSE 0.82 0.92 0.05\nlet iout = i(VLOAD)\nwrdata sweep.dat iout\n"
     if supply:
         analyses += supply_sweeps() + "\n"
@@ -191,6 +213,7 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         header_path = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
@@ -200,7 +223,7 @@ def main():
         code, witness_read = tester_code(folder, header_path, netlist)
         supply = abs(temp - TRIM_TEMP) < 1e-9 and abs(vdd - TRIM_VDD) < 1e-9
         figures, witness_trimmed = trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply,
-                                                    full=not mismatch_on(header_path))
+                                                    full=full_measurement(header_path, corner, temp, vdd))
         same_draw(witness_read, witness_trimmed)
         figures["witness_read_mv"] = witness_read
         figures["witness_trimmed_mv"] = witness_trimmed

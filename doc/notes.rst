@@ -199,6 +199,18 @@ The whole configuration then took 17 minutes (``signoff run signoff/orcvi.toml``
 2026-12-25, SIGNOFF OPEN). Against the 54-minute run every figure agreed within 0.5% or 0.001 nA,
 except the start-up time after a 1 ms ramp at tt (105.8 against 107.2 us, limit 1000 us).
 
+The same work then ran at two speeds on this machine: the transfer bench's runs averaged 31 s in
+that run and 60 s in `.ci/run` on a clean clone of commit 0023529, which took 29.6 minutes with
+the model, logic and flow benches added. To keep CI inside the half hour on the slower days we
+cut operating points that no row reads. The trim bench reads the nonlinearity and the load sweep
+only at each corner's own temperature and supply on nominal devices, where those rows are judged.
+At the other points of the gain-error grid and on mismatch samples it reads the output at 820,
+870 and 920 mV, which is all that the gain error, the mid-scale output and the code need, so 44 of
+its 50 runs drop from about 60 operating points to 10. The pseudor bench takes its first sweep as
+the 27 C reference when the run is at 27 C, which a temperature probe in the deck tells. A trim
+run at ff_hot and the pseudor runs at tt gave the same figures to the last printed digit as the
+clean-clone run (``signoff sim`` on 2026-12-25).
+
 Model without the V-to-I stage's offset
 ---------------------------------------
 

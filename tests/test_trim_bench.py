@@ -108,3 +108,44 @@ def test_mismatch_is_read_from_the_kit_switch(tmp_path):
 def test_mismatch_switch_of_a_missing_header_fails(tmp_path):
     with pytest.raises(OSError):
         bench.mismatch_on(str(tmp_path / "none.spice"))
+
+
+def limits_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+                    '[[corner]]\nname = "ss_cold"\nvdd = 1.62\ntemp = 0\n')
+    return str(path)
+
+
+def nominal_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* ss_cold\n.param MC_MM_SWITCH=0\n.temp 0\n")
+    return str(path)
+
+
+def test_corner_point_comes_from_the_limits(tmp_path):
+    limits = limits_file(tmp_path)
+    assert bench.corner_point("ss_cold", limits) == (0.0, 1.62)
+    assert bench.corner_point("tt", limits) == (27.0, 1.8)
+    assert bench.corner_point("nokit_corner", limits) is None
+
+
+def test_full_measurement_at_the_corners_own_point_only(tmp_path):
+    limits = limits_file(tmp_path)
+    header = nominal_header(tmp_path)
+    assert bench.full_measurement(header, "ss_cold", 0.0, 1.62, limits)
+    assert not bench.full_measurement(header, "ss_cold", 27.0, 1.62, limits)
+    assert not bench.full_measurement(header, "ss_cold", 0.0, 1.98, limits)
+    assert bench.full_measurement(header, "nokit_corner", 70.0, 1.98, limits)
+
+
+def test_no_full_measurement_on_a_mismatch_sample(tmp_path):
+    limits = limits_file(tmp_path)
+    header = tmp_path / "sample.spice"
+    header.write_text("* ss_cold sample 3\n.param MC_MM_SWITCH=1\n.temp 0\n")
+    assert not bench.full_measurement(str(header), "ss_cold", 0.0, 1.62, limits)
+
+
+def test_full_measurement_refuses_a_missing_limits_file(tmp_path):
+    with pytest.raises(OSError):
+        bench.full_measurement(nominal_header(tmp_path), "tt", 27.0, 1.8, str(tmp_path / "none.toml"))
