@@ -77,7 +77,7 @@ First review
      - ``tests/run_tap.sh`` (directed Icarus test), and the ``logic`` bench in Verilator
        (``logic_bench``, ``logic_trials``), with the fault ``tests/faults/tap_count_wrap.patch``.
        State: met: 0 failures in 3,282 trials, and the wrapping counter gives 19 failures
-       (``signoff sim`` of the logic bench on 2026-12-25).
+       (``.ci/run`` on a clean clone of commit 8423ee4).
    * - DR9
      - check that cannot fail
      - With the start-up device open the ramp still starts the core, and settling against the
@@ -193,5 +193,5 @@ ran short simulations of their own.
        reset test that shows every output known after reset.
      - ``logic_reset`` bench in Icarus (``logic_reset``, ``logic_reset_outputs``) and the
        datasheet's integration requirements. State: met: 0 unknown of 3 output bits after reset,
-       with all 3 unknown before it (``signoff sim`` of the reset test on 2026-12-25); the
+       with all 3 unknown before it (``.ci/run`` on a clean clone of commit 8423ee4); the
        datasheet asks for rst_n from the chip's power-on reset.

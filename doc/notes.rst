@@ -210,6 +210,9 @@ its 50 runs drop from about 60 operating points to 10. The pseudor bench takes i
 the 27 C reference when the run is at 27 C, which a temperature probe in the deck tells. A trim
 run at ff_hot and the pseudor runs at tt gave the same figures to the last printed digit as the
 clean-clone run (``signoff sim`` on 2026-12-25).
+`.ci/run` on a clean clone of commit 8423ee4 then took 21 minutes (1,263 s; the chain's
+configuration 1,145 s of simulation), with every figure equal to that of the run of commit
+0324f19.
 
 Model without the V-to-I stage's offset
 ---------------------------------------

@@ -24,7 +24,7 @@ ICTRL = 1 nA x (64 + code) at tt. A wide-swing cascode mirror copies the pass cu
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 0324f19 on 2026-12-25, whose run of
+Figures from `.ci/run` on a clean clone of commit 8423ee4 on 2026-12-25, whose run of
 signoff/orcvi.toml ended SIGNOFF PASS and whose run of signoff/orcvi_vi.toml ended SIGNOFF OPEN
 (one row pending, below). OTA2, the pseudo-resistor and the mirror ran from their extracted
 layouts (capacitance only); the other leaves ran from their schematics, which carry junction

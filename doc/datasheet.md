@@ -68,7 +68,7 @@ ICTRL = Iu (64 + code). A wide-swing cascode mirror copies the pass current to I
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 0324f19
+Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 8423ee4
 on 2026-12-25 (SIGNOFF PASS), except where the row names another run. OTA2, the pseudo-resistor and the mirror
 ran from their extracted layouts (capacitance only), the other leaves from their schematics with
 junction areas and wire-load estimates. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
@@ -211,3 +211,8 @@ trim, whose simulated worst case is 1.08% over the mismatch samples.
   ranges).
 - Antennas, the voltage across each device and electromigration are not checked.
 - The trim yield over model dies (`make trim-yield`) draws offset and string spread only.
+- orcvi_tap was run as RTL (Verilator bench, Icarus reset test) and taken through the stock
+  OpenROAD flow to routing, timed at ss_100C_1v60 and ff_n40C_1v95, which lie outside the
+  macro's own supply and temperature range. The flow stops after routing: no GDS of the logic,
+  no LVS (the flow's own fails as installed) and no antenna check. The transistor benches run the
+  logic through ngspice's co-simulation of the Icarus build.
