@@ -63,6 +63,8 @@ ICTRL = Iu (64 + code). A wide-swing cascode mirror copies the pass current to I
   pin, which the reference buffer supplies, and the output moves by less than 0.001 nA.
 - The front end must hold IOUT's node between VDD - 0.6 V and VDD - 0.3 V.
 - The trim code must be static while the macro is in use. A change settles like a start-up.
+- The pin currents above are the transfer bench's vref810_ua, vin_ua and vforce_grounded_ua of
+  the sign-off run named under Electrical characteristics, worst of the three corners.
 - VIN, VREF810 and VFORCE were simulated through 1 kOhm of source impedance, VFORCE and ATEST
   with 100 pF more, and the logic pins through 50 Ohm with 2 ns edges.
 
