@@ -26,6 +26,7 @@ TEMPS = (0.0, 27.0, 70.0)
 LOAD_ROOM = 0.45
 ROOM_STEPS = [0.60, 0.55, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25, 0.20, 0.15, 0.10, 0.05]
 HEADROOM_SHARE = 0.9
+LEAST_OUTPUT = 5e-9  # a live chain gives about 60 nA at 870 mV before trim
 
 BIAS_LOADS = """XLOTA1 lota1 lota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLSF lsf lsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -356,21 +357,24 @@ PIN_DEFAULTS = {"vin": MIDDLE, "vforce": MIDDLE, "vdd": NOMINAL_VDD, "temp_c": N
                 "v_iout": NOMINAL_VDD - LOAD_ROOM, "trim": 32, "test_mode": 0}
 
 
+def run_icarus(folder, name, text, timeout=120):
+    """Builds a testbench around the model in Icarus and runs it; gives the log's path."""
+    bench = os.path.join(folder, name + ".sv")
+    with open(bench, "w") as handle:
+        handle.write(text)
+    binary = os.path.join(folder, name + ".vvp")
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as handle:
+        for command in (["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "rtl", "orcvi_model.sv"), bench],
+                        ["vvp", "-n", binary]):
+            if subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout).returncode != 0:
+                raise measure.MeasureError(f"{command[0]} failed on the model, see {log}")
+    return log
+
+
 def model_reads(folder, parameters, points):
     """The model's IOUT at each point, from one Icarus run."""
-    bench = os.path.join(folder, "model_bench.sv")
-    with open(bench, "w") as handle:
-        handle.write(model_bench(parameters, points))
-    binary = os.path.join(folder, "model_bench.vvp")
-    log = os.path.join(folder, "model.log")
-    with open(log, "w") as handle:
-        built = subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "rtl", "orcvi_model.sv"),
-                                bench], stdout=handle, stderr=subprocess.STDOUT, timeout=120)
-        if built.returncode != 0:
-            raise measure.MeasureError(f"iverilog failed on the model, see {log}")
-        ran = subprocess.run(["vvp", "-n", binary], stdout=handle, stderr=subprocess.STDOUT, timeout=120)
-    if ran.returncode != 0:
-        raise measure.MeasureError(f"the model run failed, see {log}")
+    log = run_icarus(folder, "model_bench", model_bench(parameters, points))
     names = [f"read_{number}" for number in range(len(points))]
     values = read_values(log, names)
     return [values[name] for name in names]
@@ -433,7 +437,16 @@ def fit_parameters(folder, header_path, netlist, temp, vdd):
 def chain_at_middle(folder, header_path, netlist, temp, vdd):
     header = trimbench.header_text(header_path, temp, vdd)
     trimbench.simulate("chain", trimbench.deck(header, netlist, 32, False, chain_analyses()), folder)
-    return read_values(os.path.join(folder, "chain.log"), ["iout_chain", "node_chain"])
+    values = read_values(os.path.join(folder, "chain.log"), ["iout_chain", "node_chain"])
+    check_alive(values["iout_chain"])
+    return values
+
+
+def check_alive(iout, least=LEAST_OUTPUT):
+    """A chain that sources next to nothing at mid-scale is dead, and the model is not compared."""
+    if not iout > least:
+        raise measure.MeasureError(f"the chain sources {iout * 1e9:.3g} nA at {MIDDLE * 1000:.0f} mV, "
+                                   f"under {least * 1e9:.3g} nA: no working circuit to compare")
 
 
 def main():

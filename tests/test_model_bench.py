@@ -183,3 +183,10 @@ def test_model_reads_vforce_in_test_mode(tmp_path):
 def test_model_bench_refuses_an_unknown_pin(tmp_path):
     with pytest.raises(measure.MeasureError):
         bench.model_reads(str(tmp_path), NOMINAL, [{"vsense": 0.87}])
+
+
+def test_a_dead_chain_gives_no_figure():
+    bench.check_alive(60e-9)
+    for dead in (0.0, 1e-10, -60e-9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            bench.check_alive(dead)

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-import json
 import os
 import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 import measure  # noqa: E402
+from plot_gain_error import PlotError, run_name  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CODES = 64
@@ -14,10 +15,6 @@ BASE_UNITS = 64
 RECORD = os.path.join("doc", "records", "trim_codes.rst")
 TABLE_TITLE = "Gain at every code"
 PNG = os.path.join("doc", "trim_steps.png")
-
-
-class PlotError(Exception):
-    pass
 
 
 # RESISTANCE STEPS
@@ -100,15 +97,6 @@ def record_run(path):
 
 
 # PLOT
-
-def run_name(run):
-    path = os.path.join(run, "report.json")
-    try:
-        with open(path) as handle:
-            return json.load(handle)["name"]
-    except (OSError, ValueError, KeyError, TypeError):
-        raise PlotError(f"{path} is missing or names no configuration") from None
-
 
 def main(argv):
     if len(argv) != 2:

@@ -102,16 +102,7 @@ def yield_bench(dies, points):
 
 
 def run_dies(folder, dies, points):
-    bench = os.path.join(folder, "yield_bench.sv")
-    with open(bench, "w") as handle:
-        handle.write(yield_bench(dies, points))
-    binary = os.path.join(folder, "yield_bench.vvp")
-    log = os.path.join(folder, "yield.log")
-    with open(log, "w") as handle:
-        for command in (["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "rtl", "orcvi_model.sv"), bench],
-                        ["vvp", "-n", binary]):
-            if subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=1800).returncode != 0:
-                raise measure.MeasureError(f"{command[0]} failed, see {log}")
+    log = model.run_icarus(folder, "yield_bench", yield_bench(dies, points), timeout=1800)
     reads = [[None] * len(dies) for _ in points]
     with open(log) as handle:
         for line in handle:
