@@ -243,6 +243,8 @@ LOOPS = {
     "servo": ("pm_servo_deg", ("normal", "vsub")),
     "ctat": ("pm_ctat_deg", ("normal", "mon")),
 }
+# Every gate drive of the pseudo-resistor, main and replica, shares one worst figure.
+LOOPS.update({f"d{string}{node}": ("pm_drive_deg", ("normal",)) for string in "ar" for node in range(4)})
 POINTS = (820, 870, 920)
 
 
@@ -265,7 +267,7 @@ def stability_figures(folder, loops=LOOPS):
                     margins.append(phase_margin(frequency, loop_gain(xv, yv, iy)))
                 except MeasureError as error:
                     raise MeasureError(f"{stem}: {error}") from None
-        figures[name] = min(margins)
+        figures[name] = min(margins + [figures.get(name, math.inf)])
     return figures
 
 

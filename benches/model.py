@@ -111,10 +111,22 @@ def mirror_fit(rooms, iout, inode, room=LOAD_ROOM, share=HEADROOM_SHARE):
 
 # DECKS
 
+# The pseudo-resistor's drive pins tied and its island junctions, as orcvi_vi has them
+DRIVES = [f"{string}{node}" for string in "ar" for node in range(4)]
+STRING_PINS = " ".join(f"s{drive} s{drive}" for drive in DRIVES) + " " + " ".join(
+    f"m{string}{cell}" for string in "ar" for cell in range(1, 4))
+
+
+def string_junctions(supply):
+    wells = " ".join(f"m{string}{cell}" for string in "ar" for cell in range(1, 4))
+    return f"XWELLS {supply} {wells} " + " ".join(f"s{drive}" for drive in DRIVES) + " orcvi_wells"
+
+
 def block_deck(title, header, netlist, circuit, analyses):
     return f"""{title}
 {header}
 .include {netlist}
+.include {ROOT}/spice/orcvi_vi.spice
 
 {circuit}
 
@@ -151,7 +163,8 @@ XDAC vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
 * STRING AT MID-SCALE
 VREFI b 0 {VREFI}
 VNODEA a 0 {VREFI + MID_STEP}
-XDUT vdd 0 a b ictrl ivx ibias vc vc orcvi_pseudor"""
+XDUT vdd 0 a b ictrl ivx ibias vc vc {STRING_PINS} orcvi_pseudor
+{string_junctions("vdd")}"""
 
 
 def pseudor_analyses():
@@ -227,7 +240,8 @@ RSUB vsubs vsub 1k
 * V-TO-I STAGE FROM ITS LEAVES
 * VAMP reads the pass device's current into node A, which orcvi_vi keeps inside.
 XOTA2 vdd 0 nodea vsub gate iota2 orcvi_ota2
-XPR vdd 0 nodea vrefi ictrl ivx ipr vc vc orcvi_pseudor
+XPR vdd 0 nodea vrefi ictrl ivx ipr vc vc {STRING_PINS} orcvi_pseudor
+{string_junctions("vdd")}
 VAMP nodea pass 0
 XMIR vdd 0 gate pass iout imir orcvi_mirror
 CW1 gate 0 10f

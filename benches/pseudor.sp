@@ -2,6 +2,7 @@ orcvi pseudo-resistor value, drift, nonlinearity and tracking of the replica fro
 .include ../spice/orcvi_bias.spice
 .include ../spice/orcvi_trimdac.spice
 .include ../spice/orcvi_pseudor.spice
+.include ../spice/orcvi_vi.spice
 
 * SUPPLY AND SOURCES
 VDD vdd 0 {vdd}
@@ -26,7 +27,11 @@ RT0 0 t0 50
 XDAC vdd 0 idac t5 t4 t3 t2 t1 t0 ictrlsrc orcvi_trimdac
 VREP ictrlsrc ictrl 0
 
-XDUT vddb 0 a b ictrl ivx ibias vc vc orcvi_pseudor
+XDUT vddb 0 a b ictrl ivx ibias vc vc
++ sa0 sa0 sa1 sa1 sa2 sa2 sa3 sa3 sr0 sr0 sr1 sr1 sr2 sr2 sr3 sr3 ma1 ma2 ma3 mr1 mr2 mr3 orcvi_pseudor
+
+XWELLS vddb ma1 ma2 ma3 mr1 mr2 mr3 sa0 sa1 sa2 sa3 sr0 sr1 sr2 sr3 orcvi_wells
+
 
 * TEMPERATURE PROBE
 * Reads 1 V at 27 C, so that a run at 27 C takes its first sweep as the 27 C reference.

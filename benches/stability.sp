@@ -9,6 +9,7 @@ orcvi loop gain of the subtractor, V-to-I, reference and servo loops by double i
 .include ../spice/orcvi_sf.spice
 .include ../spice/orcvi_pseudor.spice
 .include ../spice/orcvi_mirror.spice
+.include ../spice/orcvi_vi.spice
 .include pins.spice
 .include code32.spice
 
@@ -31,7 +32,8 @@ RS0 s0src s0 50
 * Each probe is a zero-volt source from the driving side (x) to the driven side (y) and a
 * current source into its x side. Both are zero except during their own AC run. ref_x is
 * VREFI and ref_y the buffer's sense input, ctat_x the bias core's CY and ctat_y its
-* follower's gate.
+* follower's gate. Each gate drive of the pseudo-resistor is opened between its shunt's drain
+* (x) and its follower's source (y), main drives da0 to da3 and replica drives dr0 to dr3.
 XBIAS vdd 0 iota1 iota2 isf iref ipr imir idac ivx vmon ctat_x ctat_y orcvi_bias
 XDAC vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
 XREF vdd 0 vref810 iref ref_x ref_y orcvi_refbuf
@@ -40,13 +42,17 @@ XMUX vdd 0 divin divforce otain vsub ref_x vmon atest tm s1 s0 orcvi_mux
 XOTA1 vdd 0 otain ninv sub_x iota1 orcvi_ota1
 XSF vdd 0 sub_y vsub isf orcvi_sf
 XOTA2 vdd 0 nodea vsub vi_x iota2 orcvi_ota2
-XPR vdd 0 nodea ref_x ictrl ivx ipr servo_x servo_y orcvi_pseudor
+XPR vdd 0 nodea ref_x ictrl ivx ipr servo_x servo_y
++ da0_x da0_y da1_x da1_y da2_x da2_y da3_x da3_y dr0_x dr0_y dr1_x dr1_y dr2_x dr2_y dr3_x dr3_y
++ ma1 ma2 ma3 mr1 mr2 mr3 orcvi_pseudor
 XMIR vdd 0 vi_y nodea iout imir orcvi_mirror
 
 * WIRE LOAD ESTIMATES, AS IN ORCVI_VI.SPICE
 CWGATE vi_y 0 10f
 CWNODEA nodea 0 10f
 CWIOUT iout 0 20f
+
+XWELLS vdd ma1 ma2 ma3 mr1 mr2 mr3 da0_y da1_y da2_y da3_y dr0_y dr1_y dr2_y dr3_y orcvi_wells
 
 VZSUB sub_y sub_x dc 0 ac 0
 IZSUB 0 sub_x dc 0 ac 0
@@ -58,6 +64,22 @@ VZSERVO servo_y servo_x dc 0 ac 0
 IZSERVO 0 servo_x dc 0 ac 0
 VZCTAT ctat_y ctat_x dc 0 ac 0
 IZCTAT 0 ctat_x dc 0 ac 0
+VZDA0 da0_y da0_x dc 0 ac 0
+IZDA0 0 da0_x dc 0 ac 0
+VZDA1 da1_y da1_x dc 0 ac 0
+IZDA1 0 da1_x dc 0 ac 0
+VZDA2 da2_y da2_x dc 0 ac 0
+IZDA2 0 da2_x dc 0 ac 0
+VZDA3 da3_y da3_x dc 0 ac 0
+IZDA3 0 da3_x dc 0 ac 0
+VZDR0 dr0_y dr0_x dc 0 ac 0
+IZDR0 0 dr0_x dc 0 ac 0
+VZDR1 dr1_y dr1_x dc 0 ac 0
+IZDR1 0 dr1_x dc 0 ac 0
+VZDR2 dr2_y dr2_x dc 0 ac 0
+IZDR2 0 dr2_x dc 0 ac 0
+VZDR3 dr3_y dr3_x dc 0 ac 0
+IZDR3 0 dr3_x dc 0 ac 0
 
 .control
 set num_threads=1
@@ -79,7 +101,7 @@ set high = $&supply
 foreach selection 0 1 2 3
   if $selection = 0
     set mode = normal
-    set loops = ( sub vi ref servo ctat )
+    set loops = ( sub vi ref servo ctat da0 da1 da2 da3 dr0 dr1 dr2 dr3 )
   end
   if $selection = 1
     set mode = vsub

@@ -297,6 +297,24 @@ def test_stability_refuses_a_missing_run(tmp_path):
         measure.stability_figures(str(tmp_path))
 
 
+@pytest.mark.parametrize("worst_drive", ["da0", "dr3"])
+def test_drive_margin_takes_the_worst_drive(tmp_path, worst_drive):
+    for loop, (_, modes) in measure.LOOPS.items():
+        for mode in modes:
+            for point in measure.POINTS:
+                write_loop(str(tmp_path), loop, mode, point, 1e5 if loop == worst_drive else 1e6)
+    figures = measure.stability_figures(str(tmp_path))
+    assert figures["pm_drive_deg"] == pytest.approx(51.83, abs=0.2)
+    assert figures["pm_servo_deg"] > 80
+
+
+def test_drive_margin_refuses_a_missing_drive(tmp_path):
+    write_all_loops(str(tmp_path), 870)
+    os.remove(tmp_path / "stability_dr2_normal_870_v.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.stability_figures(str(tmp_path))
+
+
 # COMMAND LINE
 
 def test_command_fails_without_data(tmp_path, monkeypatch, capsys):

@@ -1,0 +1,59 @@
+orcvi output ripple after 2 nA, 20 ns current kicks into the loops' nodes at 870 mV, code 32
+.include ../spice/orcvi_vi.spice
+.include ../spice/orcvi.spice
+.include pins.spice
+.include code32.spice
+
+* SUPPLY AND SOURCES
+VDD vdd 0 {vdd}
+VSENSE sense 0 0.87
+RSENSE sense vin 1k
+VFORCES forcesrc 0 0.87
+RFORCES forcesrc vforce 1k
+
+* NORMAL MODE
+RTM 0 tm 50
+RS1 0 s1 50
+RS0 0 s0 50
+
+XDUT vdd 0 vin vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
+
+* KICKS
+* One a node, 10 us apart, into a main gate drive's high node, a main-string gate, node A,
+* VSUB, VREFI, ICTRL and the bias core's PMOS gate line.
+IKDRIVE 0 xdut.xvi.xpr.da1 pulse(0 2n 5u 1n 1n 20n 1)
+IKGATE 0 xdut.xvi.xpr.ga2 pulse(0 2n 15u 1n 1n 20n 1)
+IKNODEA 0 xdut.xvi.nodea pulse(0 2n 25u 1n 1n 20n 1)
+IKVSUB 0 xdut.vsub pulse(0 2n 35u 1n 1n 20n 1)
+IKVREFI 0 xdut.vrefi pulse(0 2n 45u 1n 1n 20n 1)
+IKICTRL 0 xdut.ictrl pulse(0 2n 55u 1n 1n 20n 1)
+IKBIAS 0 xdut.xbias.pg pulse(0 2n 65u 1n 1n 20n 1)
+
+.control
+set num_threads=1
+
+* RUN FROM THE OPERATING POINT
+* Steps of 5 ns at most resolve a drive's oscillation near a few MHz, which longer gear steps
+* would damp without showing.
+tran 1n 80u 0 5n
+
+* RIPPLE OVER THE LAST 5 US
+meas tran iout_top max i(VLOAD) from=75u to=80u
+meas tran iout_bottom min i(VLOAD) from=75u to=80u
+let iout_ripple_na = (iout_top - iout_bottom) * 1e9
+let drive_ripple_mv = 0
+foreach drive da0 da1 da2 da3 dr0 dr1 dr2 dr3
+  meas tran top_{$drive} max v(xdut.xvi.xpr.{$drive}) from=75u to=80u
+  meas tran bottom_{$drive} min v(xdut.xvi.xpr.{$drive}) from=75u to=80u
+  let swing = (top_{$drive} - bottom_{$drive}) * 1000
+  let drive_ripple_mv = (swing gt drive_ripple_mv) * swing + (swing le drive_ripple_mv) * drive_ripple_mv
+end
+print iout_ripple_na drive_ripple_mv
+
+* LARGEST EXCURSION AFTER ANY KICK
+meas tran iout_peak max i(VLOAD) from=4u to=80u
+meas tran iout_dip min i(VLOAD) from=4u to=80u
+let kick_excursion_na = (iout_peak - iout_dip) * 1e9
+print kick_excursion_na
+.endc
+.end
