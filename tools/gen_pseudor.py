@@ -15,7 +15,7 @@ P = dict(
     wl=1, ll=20,         # servo load
     wt=1.6, lt=4,          # servo tail
     ccw=90,                # compensation side
-    wk=10, lk=10,          # drive compensation
+    wk=16, lk=12,          # drive compensation
 )
 
 # Design exploration can override the sizes without editing this file.
