@@ -372,9 +372,9 @@ def run_icarus(folder, name, text, timeout=120):
     return log
 
 
-def model_reads(folder, parameters, points):
+def model_reads(folder, parameters, points, name="model_bench"):
     """The model's IOUT at each point, from one Icarus run."""
-    log = run_icarus(folder, "model_bench", model_bench(parameters, points))
+    log = run_icarus(folder, name, model_bench(parameters, points))
     names = [f"read_{number}" for number in range(len(points))]
     values = read_values(log, names)
     return [values[name] for name in names]
@@ -449,6 +449,58 @@ def check_alive(iout, least=LEAST_OUTPUT):
                                    f"under {least * 1e9:.3g} nA: no working circuit to compare")
 
 
+# CODES AGAINST THE TRANSISTORS
+
+CODE_ENDS = (0, 63)
+
+
+def compared_codes(trimmed):
+    """Codes 0 and 63 and the tester's code, each once."""
+    if isinstance(trimmed, bool) or not isinstance(trimmed, int) or not 0 <= trimmed <= 63:
+        raise measure.MeasureError(f"the trim gave code {trimmed!r}, not one of 0 to 63")
+    return sorted(set(CODE_ENDS) | {trimmed})
+
+
+def codes_error(model, chain):
+    """Largest distance between model and transistors over the codes, in nA, and its code."""
+    if not model or sorted(model) != sorted(chain):
+        raise measure.MeasureError(f"the model was read at codes {sorted(model)} and the transistors at "
+                                   f"{sorted(chain)}")
+    errors = {}
+    for code in model:
+        if not (math.isfinite(model[code]) and math.isfinite(chain[code])):
+            raise measure.MeasureError(f"code {code} has no finite current to compare")
+        errors[code] = abs(model[code] - chain[code]) * 1e9
+    worst = max(errors, key=lambda code: errors[code])
+    return {"error_na": errors[worst], "worst_code": worst}
+
+
+def chain_at_code(folder, header_path, netlist, temp, vdd, code):
+    header = trimbench.header_text(header_path, temp, vdd)
+    name = f"chain_code{code}"
+    analyses = (f"alter VSENSE dc={MIDDLE}\nop\nlet iout_code{code} = i(VLOAD)\nlet node_code{code} = v(iout)\n"
+                f"print iout_code{code} node_code{code}")
+    trimbench.simulate(name, trimbench.deck(header, netlist, code, False, analyses), folder)
+    values = read_values(os.path.join(folder, name + ".log"), [f"iout_code{code}", f"node_code{code}"])
+    check_alive(values[f"iout_code{code}"])
+    return values[f"iout_code{code}"], values[f"node_code{code}"]
+
+
+def compare_codes(folder, header_path, netlist, temp, vdd, parameters, known):
+    """The model against the chain at 870 mV at either end of the trim and at the tester's code.
+    known holds the chain's (IOUT, node) already read at some code, which is not run again."""
+    trimmed, _ = trimbench.tester_code(folder, header_path, netlist)
+    codes = compared_codes(trimmed)
+    chain = {code: known[code] if code in known else chain_at_code(folder, header_path, netlist, temp, vdd, code)
+             for code in codes}
+    points = [{"vin": MIDDLE, "temp_c": temp, "vdd": vdd, "v_iout": chain[code][1], "trim": code}
+              for code in codes]
+    reads = model_reads(folder, parameters, points, name="model_codes")
+    result = codes_error(dict(zip(codes, reads)), {code: chain[code][0] for code in codes})
+    result["trimmed_code"] = trimmed
+    return result
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -466,6 +518,8 @@ def main():
             for name in PARAMETERS:
                 handle.write(f"{name} = {parameters[name]!r}\n")
         model = run_model(folder, parameters, temp, vdd, chain["node_chain"])
+        codes = compare_codes(folder, header_path, netlist, temp, vdd, parameters,
+                              {32: (chain["iout_chain"], chain["node_chain"])})
     except (measure.MeasureError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -478,6 +532,9 @@ def main():
         "r32_mohm": parameters["R32Ohm"] * 1e-6,
         "k0": parameters["K0"],
         "mirror_ratio": parameters["MirrorRatio"],
+        "codes_error_na": codes["error_na"],
+        "codes_worst_code": codes["worst_code"],
+        "trimmed_code": codes["trimmed_code"],
     }
     measure.print_figures(figures)
     return 0

@@ -190,3 +190,65 @@ def test_a_dead_chain_gives_no_figure():
     for dead in (0.0, 1e-10, -60e-9, float("nan")):
         with pytest.raises(measure.MeasureError):
             bench.check_alive(dead)
+
+
+# CODES AGAINST THE TRANSISTORS
+
+def test_compared_codes_are_the_ends_and_the_trimmed_code():
+    assert bench.compared_codes(40) == [0, 40, 63]
+    assert bench.compared_codes(32) == [0, 32, 63]
+
+
+def test_compared_codes_takes_an_end_once():
+    assert bench.compared_codes(0) == [0, 63]
+    assert bench.compared_codes(63) == [0, 63]
+
+
+def test_compared_codes_refuses_a_code_out_of_range_or_not_a_code():
+    for code in (-1, 64, 32.0, "32", None, True):
+        with pytest.raises(measure.MeasureError):
+            bench.compared_codes(code)
+
+
+def test_codes_error_gives_the_largest_distance_in_nanoamps():
+    model = {0: 40.25e-9, 32: 60.1e-9, 63: 79.4e-9}
+    chain = {0: 40.0e-9, 32: 60.0e-9, 63: 80.0e-9}
+    result = bench.codes_error(model, chain)
+    assert result["error_na"] == pytest.approx(0.6, rel=1e-6)
+    assert result["worst_code"] == 63
+
+
+def test_codes_error_takes_the_worst_in_either_order():
+    chain = {0: 40e-9, 63: 80e-9}
+    first = bench.codes_error({0: 40.9e-9, 63: 80.2e-9}, chain)
+    last = bench.codes_error({0: 40.2e-9, 63: 80.9e-9}, chain)
+    assert (first["error_na"], first["worst_code"]) == (pytest.approx(0.9), 0)
+    assert (last["error_na"], last["worst_code"]) == (pytest.approx(0.9), 63)
+
+
+def test_codes_error_counts_a_model_below_the_transistors():
+    result = bench.codes_error({0: 39.3e-9, 63: 80.1e-9}, {0: 40e-9, 63: 80e-9})
+    assert result["error_na"] == pytest.approx(0.7)
+    assert result["worst_code"] == 0
+
+
+def test_codes_error_refuses_missing_or_unmatched_codes():
+    with pytest.raises(measure.MeasureError):
+        bench.codes_error({}, {})
+    with pytest.raises(measure.MeasureError):
+        bench.codes_error({0: 40e-9, 63: 80e-9}, {0: 40e-9})
+    with pytest.raises(measure.MeasureError):
+        bench.codes_error({0: 40e-9, 40: 66e-9}, {0: 40e-9, 41: 66e-9})
+
+
+def test_codes_error_refuses_a_current_that_is_not_finite():
+    with pytest.raises(measure.MeasureError):
+        bench.codes_error({0: float("nan"), 63: 80e-9}, {0: 40e-9, 63: 80e-9})
+    with pytest.raises(measure.MeasureError):
+        bench.codes_error({0: 40e-9, 63: 80e-9}, {0: 40e-9, 63: float("inf")})
+
+
+def test_model_at_the_compared_codes_follows_the_trim_law(tmp_path):
+    points = [{"trim": code, "v_iout": 1.35} for code in (0, 40, 63)]
+    reads = bench.model_reads(str(tmp_path), NOMINAL, points, name="model_codes")
+    assert reads == pytest.approx([60e-9 * (64 + code) / 96 for code in (0, 40, 63)], rel=1e-6)
