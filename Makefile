@@ -48,7 +48,7 @@ trim-codes: layout
 	$(TRIM_CODES); status=$$?; \
 	$(PYTHON) tools/record_trim_codes.py build/signoff/longsweep "$(TRIM_CODES)" && exit $$status
 
-# Outside CI: the model against the transistors over the input, temperature and supply at tt
+# Outside CI: the model against the transistors over the input, temperature, supply and trim code at tt
 model-coverage: setup layout
 	mkdir -p build/signoff
 	$(PYTHON) tools/tree.py > build/signoff/coverage.tree

@@ -10,7 +10,7 @@ import measure  # noqa: E402
 
 
 def rows(errors):
-    return [{"temp": 27.0, "vdd": 1.8, "vin": 0.82 + 0.02 * n, "transistors_na": 60.0, "model_na": 60.0 + e}
+    return [{"code": 32, "temp": 27.0, "vdd": 1.8, "vin": 0.82 + 0.02 * n, "transistors_na": 60.0, "model_na": 60.0 + e}
             for n, e in enumerate(errors)]
 
 
@@ -29,3 +29,11 @@ def test_compare_takes_the_worst_in_either_order():
 def test_compare_refuses_no_points():
     with pytest.raises(measure.MeasureError):
         bench.compare([])
+
+
+def test_compare_names_the_code_of_the_worst_point():
+    points = rows([0.1, 0.2]) + [dict(row, code=63) for row in rows([0.3, -0.5])]
+    figures = bench.compare(points)
+    assert figures["error_na"] == pytest.approx(0.5)
+    assert figures["worst_code"] == 63
+    assert figures["worst_vin"] == pytest.approx(0.84)

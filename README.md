@@ -89,8 +89,8 @@ layout` by `layout/render.py`:
 
 The datasheet (doc/datasheet.md) gives the pins, the integration requirements, the
 characteristics and the tester procedure. The records of the long sweeps are in doc/records/:
-every trim code at three corners, the model against the transistors over the input, temperature
-and supply at tt, and the trim yield of 1,000 model dies. Rows that are not met yet are listed in
+every trim code at three corners, the model against the transistors over the input, temperature,
+supply and trim code at tt, and the trim yield of 1,000 model dies. Rows that are not met yet are listed in
 `signoff/pending` with their reasons. The document Crossings of the ranges
 gives each block's shortest bench at the crossings of supply, temperature and passives.
 
