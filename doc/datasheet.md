@@ -104,7 +104,7 @@ and supply.
 | Output change with VFORCE grounded, normal mode | 0.5 nA | -0.0002 nA | -0.0006 nA | ss_cold |
 | Output change with VIN grounded, test mode | 0.5 nA | -0.0003 nA | -0.001 nA | ss_cold |
 | Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0004 nA | 0.045 nA | ff_hot |
-| Model against transistors, 820 to 920 mV, 0 to 70 C, supply | 1.5 nA | | 0.36 nA | tt, 70 C, 1.98 V |
+| Model against transistors, 820 to 920 mV, 0 to 70 C, supply, codes 0, 32 and 63 | 1.5 nA | | 0.40 nA | tt, code 0, 0 C, 1.80 V |
 | Trim yield of 1,000 model dies, 5% after trim | | 100% | 100% | every corner |
 
 The first model row is the model bench of the same run. The second comes from the model coverage
