@@ -5,7 +5,7 @@ orcvi_bias output currents, own supply current, monitor and Vx over IDAC drift a
 * SUPPLIES
 VDD vdd 0 {vdd}
 VBIAS vdd vddbias 0
-XDUT vddbias 0 iota1 iota2 isf iref ipr imir idac ivx vmon cy cy orcvi_bias
+XDUT vddbias 0 iota1 iota2 isf iref ipr imir idac ivx vmon cy cy bng bng bsu bsu bvcp bvcp orcvi_bias
 
 * NFET DIODE LOADS ON THE 250 NA OUTPUTS
 VOTA1 iota1 lota1 0

@@ -247,27 +247,57 @@ LOOPS = {
 LOOPS.update({f"d{string}{node}": ("pm_drive_deg", ("normal",)) for string in "ar" for node in range(4)})
 POINTS = (820, 870, 920)
 
+# Loops of the bias core whose gain stays under one at its working point: the core's own
+# positive loop, the start-up loop and the cascode's bias loop. Each is judged by the peak of
+# its loop gain, since no crossing exists to read a phase margin at.
+PEAK_LOOPS = {
+    "core": "core_gain_db",
+    "start": "start_gain_db",
+    "casc": "cascode_gain_db",
+}
 
-def stability_figures(folder, loops=LOOPS):
+
+def peak_gain_db(gains):
+    """Largest magnitude of the loop gain, in dB."""
+    if not gains:
+        raise MeasureError("a loop gain needs one or more frequencies")
+    peak = max(abs(value) for value in gains)
+    if peak == 0:
+        raise MeasureError("the loop gain is zero at every frequency, so the probe is misplaced")
+    return 20 * math.log10(peak)
+
+
+def probe_gains(folder, loop, mode, point):
+    """Frequencies and loop gain of one probe's pair of runs."""
+    stem = os.path.join(folder, f"stability_{loop}_{mode}_{point}")
+    voltages = read_table(stem + "_v.dat")
+    currents = read_table(stem + "_i.dat")
+    frequency = column(voltages, "frequency")
+    if column(currents, "frequency") != frequency:
+        raise MeasureError(f"{stem}: the two runs have different frequencies")
+    xv = [complex(a, b) for a, b in zip(column(voltages, "xr"), column(voltages, "xi"))]
+    yv = [complex(a, b) for a, b in zip(column(voltages, "yr"), column(voltages, "yi"))]
+    iy = [complex(a, b) for a, b in zip(column(currents, "ir"), column(currents, "ii"))]
+    try:
+        return frequency, loop_gain(xv, yv, iy)
+    except MeasureError as error:
+        raise MeasureError(f"{stem}: {error}") from None
+
+
+def stability_figures(folder, loops=LOOPS, peak_loops=PEAK_LOOPS):
     figures = {}
     for loop, (name, modes) in loops.items():
         margins = []
         for mode in modes:
             for point in POINTS:
-                stem = os.path.join(folder, f"stability_{loop}_{mode}_{point}")
-                voltages = read_table(stem + "_v.dat")
-                currents = read_table(stem + "_i.dat")
-                frequency = column(voltages, "frequency")
-                if column(currents, "frequency") != frequency:
-                    raise MeasureError(f"{stem}: the two runs have different frequencies")
-                xv = [complex(a, b) for a, b in zip(column(voltages, "xr"), column(voltages, "xi"))]
-                yv = [complex(a, b) for a, b in zip(column(voltages, "yr"), column(voltages, "yi"))]
-                iy = [complex(a, b) for a, b in zip(column(currents, "ir"), column(currents, "ii"))]
+                frequency, gains = probe_gains(folder, loop, mode, point)
                 try:
-                    margins.append(phase_margin(frequency, loop_gain(xv, yv, iy)))
+                    margins.append(phase_margin(frequency, gains))
                 except MeasureError as error:
-                    raise MeasureError(f"{stem}: {error}") from None
+                    raise MeasureError(f"stability_{loop}_{mode}_{point}: {error}") from None
         figures[name] = min(margins + [figures.get(name, math.inf)])
+    for loop, name in peak_loops.items():
+        figures[name] = max(peak_gain_db(probe_gains(folder, loop, "normal", point)[1]) for point in POINTS)
     return figures
 
 

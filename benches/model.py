@@ -151,7 +151,7 @@ def code_sources(code):
 
 PSEUDOR_CIRCUIT = f"""* SUPPLY AND BIAS
 VDD vdd 0 {{vdd}}
-XBIAS vdd 0 lota1 lota2 lsf lref ibias lmir idac ivx vmon cy cy orcvi_bias
+XBIAS vdd 0 lota1 lota2 lsf lref ibias lmir idac ivx vmon cy cy bng bng bsu bsu bvcp bvcp orcvi_bias
 {BIAS_LOADS}
 XLOTA2 lota2 lota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLMIR lmir lmir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -179,7 +179,7 @@ def pseudor_analyses():
 
 SUBTRACTOR_CIRCUIT = f"""* SUPPLY AND BIAS
 VDD vdd 0 {{vdd}}
-XBIAS vdd 0 iota1 lota2 isf iref lpr lmir ldac livx vmon cy cy orcvi_bias
+XBIAS vdd 0 iota1 lota2 isf iref lpr lmir ldac livx vmon cy cy bng bng bsu bsu bvcp bvcp orcvi_bias
 XLOTA2 lota2 lota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLPR lpr lpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLMIR lmir lmir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -224,7 +224,7 @@ def subtractor_analyses(vdd):
 
 STAGE_CIRCUIT = f"""* SUPPLY AND BIAS
 VDD vdd 0 {{vdd}}
-XBIAS vdd 0 lota1 iota2 lsf lref ipr imir idac ivx vmon cy cy orcvi_bias
+XBIAS vdd 0 lota1 iota2 lsf lref ipr imir idac ivx vmon cy cy bng bng bsu bsu bvcp bvcp orcvi_bias
 {BIAS_LOADS}
 
 * TRIM DAC AT CODE 32
@@ -265,7 +265,7 @@ def stage_analyses(vdd):
 
 TRIMDAC_CIRCUIT = f"""* SUPPLY AND BIAS
 VDD vdd 0 {{vdd}}
-XBIAS vdd 0 lota1 lota2 lsf lref lpr lmir idac livx vmon cy cy orcvi_bias
+XBIAS vdd 0 lota1 lota2 lsf lref lpr lmir idac livx vmon cy cy bng bng bsu bsu bvcp bvcp orcvi_bias
 {BIAS_LOADS}
 XLOTA2 lota2 lota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLPR lpr lpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

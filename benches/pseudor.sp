@@ -11,7 +11,7 @@ VREFI b 0 0.709
 VNODEA a 0 0.709
 
 * BIAS AND TRIM DAC AT CODE 32
-XBIAS vdd 0 lota1 lota2 lsf lref ibias lmir idac ivx vmon cy cy orcvi_bias
+XBIAS vdd 0 lota1 lota2 lsf lref ibias lmir idac ivx vmon cy cy bng bng bsu bsu bvcp bvcp orcvi_bias
 XLOTA1 lota1 lota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLOTA2 lota2 lota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLSF lsf lsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

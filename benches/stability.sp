@@ -34,7 +34,10 @@ RS0 s0src s0 50
 * VREFI and ref_y the buffer's sense input, ctat_x the bias core's CY and ctat_y its
 * follower's gate. Each gate drive of the pseudo-resistor is opened between its shunt's drain
 * (x) and its follower's source (y), main drives da0 to da3 and replica drives dr0 to dr3.
-XBIAS vdd 0 iota1 iota2 isf iref ipr imir idac ivx vmon ctat_x ctat_y orcvi_bias
+* Inside the bias core, core_x is NG and core_y the ratioed devices' gates, start_x the
+* start-up sense node and start_y the start-up device's gate, casc_x the cascode bias and
+* casc_y the cascode's gate.
+XBIAS vdd 0 iota1 iota2 isf iref ipr imir idac ivx vmon ctat_x ctat_y core_x core_y start_x start_y casc_x casc_y orcvi_bias
 XDAC vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
 XREF vdd 0 vref810 iref ref_x ref_y orcvi_refbuf
 XNET 0 vin vforce vref810 ref_x vsub divin divforce ninv orcvi_rnet
@@ -64,6 +67,12 @@ VZSERVO servo_y servo_x dc 0 ac 0
 IZSERVO 0 servo_x dc 0 ac 0
 VZCTAT ctat_y ctat_x dc 0 ac 0
 IZCTAT 0 ctat_x dc 0 ac 0
+VZCORE core_y core_x dc 0 ac 0
+IZCORE 0 core_x dc 0 ac 0
+VZSTART start_y start_x dc 0 ac 0
+IZSTART 0 start_x dc 0 ac 0
+VZCASC casc_y casc_x dc 0 ac 0
+IZCASC 0 casc_x dc 0 ac 0
 VZDA0 da0_y da0_x dc 0 ac 0
 IZDA0 0 da0_x dc 0 ac 0
 VZDA1 da1_y da1_x dc 0 ac 0
@@ -101,7 +110,7 @@ set high = $&supply
 foreach selection 0 1 2 3
   if $selection = 0
     set mode = normal
-    set loops = ( sub vi ref servo ctat da0 da1 da2 da3 dr0 dr1 dr2 dr3 )
+    set loops = ( sub vi ref servo ctat core start casc da0 da1 da2 da3 dr0 dr1 dr2 dr3 )
   end
   if $selection = 1
     set mode = vsub

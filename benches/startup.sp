@@ -18,7 +18,7 @@ RS1 0 s1 50
 RS0 0 s0 50
 
 * The nodeset finds the working point of the bias core for the DC reference only.
-.nodeset v(xdut.xbias.ng)=0.6 v(xdut.xbias.pg)={vdd-1.0}
+.nodeset v(xdut.ng)=0.6 v(xdut.xbias.pg)={vdd-1.0}
 
 XDUT vdd 0 vin vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
 

@@ -18,8 +18,8 @@ RS0 0 s0 50
 
 * The nodeset finds the working point of the bias core for the DC reference. The initial
 * conditions hold the core at zero current for the transient's own operating point.
-.nodeset v(xdut.xbias.ng)=0.6 v(xdut.xbias.pg)={vdd-1.0}
-.ic v(xdut.xbias.ng)=0 v(xdut.xbias.pg)={vdd}
+.nodeset v(xdut.ng)=0.6 v(xdut.xbias.pg)={vdd-1.0}
+.ic v(xdut.ng)=0 v(xdut.xbias.pg)={vdd}
 
 XDUT vdd 0 vin vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
 

@@ -4,7 +4,7 @@ orcvi_trimdac output current at every trim code
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
-XBIAS vdd 0 iota1 iota2 isf iref ipr imir idac ivx vmon cy cy orcvi_bias
+XBIAS vdd 0 iota1 iota2 isf iref ipr imir idac ivx vmon cy cy bng bng bsu bsu bvcp bvcp orcvi_bias
 XLOTA1 iota1 iota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLOTA2 iota2 iota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLSF isf isf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

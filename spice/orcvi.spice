@@ -1,6 +1,6 @@
 .subckt orcvi VDD VSS VIN VREF810 VFORCE IOUT ATEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST_MODE SEL1 SEL0
 * BIAS AND TRIM
-XBIAS VDD VSS IOTA1 IOTA2 ISF IREF IPR IMIR IDAC IVX VMON CY CY orcvi_bias
+XBIAS VDD VSS IOTA1 IOTA2 ISF IREF IPR IMIR IDAC IVX VMON CY CY NG NG SU SU VCP VCP orcvi_bias
 XDAC VDD VSS IDAC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICTRL orcvi_trimdac
 
 * REFERENCE LEVEL

@@ -1,46 +1,49 @@
-.subckt orcvi_bias VDD VSS IOTA1 IOTA2 ISF IREF IPR IMIR IDAC IVX VMON CY CYG
+.subckt orcvi_bias VDD VSS IOTA1 IOTA2 ISF IREF IPR IMIR IDAC IVX VMON CY CYG NG NGC S SG VCP VCPG
 * CORE
+* The loops of the core, its cascode and its start-up each pass a pair of pins that the parent
+* ties (NG and NGC at the ratioed devices' gates, VCP and VCPG at the cascode's gate, S and SG
+* at the start-up device's gate), so that each can be opened for a loop-gain run.
 XM1A NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 64 nA a unit, L=8 for matching
 XM1B NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
 XM1C NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
 XM1D NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_1 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 8x XM1 in units of XM1, delta-VGS of n VT ln 8
-XM2_2 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_3 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_4 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_5 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_6 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_7 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_8 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_9 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_10 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_11 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_12 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_13 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_14 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_15 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_16 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_17 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_18 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_19 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_20 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_21 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_22 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_23 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_24 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_25 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_26 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_27 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_28 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_29 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_30 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_31 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
-XM2_32 PG NG RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_1 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 8x XM1 in units of XM1, delta-VGS of n VT ln 8
+XM2_2 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_3 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_4 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_5 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_6 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_7 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_8 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_9 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_10 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_11 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_12 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_13 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_14 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_15 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_16 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_17 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_18 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_19 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_20 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_21 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_22 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_23 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_24 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_25 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_26 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_27 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_28 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_29 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_30 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_31 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
+XM2_32 PG NGC RS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A
 XRCORE RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=628   $ sets 256 nA in each core branch
 XM3A NGP PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 85 nA a unit, every PMOS copy stays in the 3 to 5 um width bin
 XM3B NGP PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XM3A
 XM3C NGP PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XM3A
-XC3 NG VCP NGP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode holds XM3's VSD, so the NG branch does not follow VDD
+XC3 NG VCPG NGP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode holds XM3's VSD, so the NG branch does not follow VDD
 XM4A PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XM3A
 XM4B PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XM3A
 XM4C PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XM3A
@@ -61,7 +64,7 @@ XSU2 SU1 VSS SU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=
 XSU3 SU2 VSS SU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as XSU1
 XSU4 SU3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as XSU1
 XSS S NG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 32 times the W/L of a core unit, so it holds S low against the pull-up at ss, 0 C and 1.98 V
-XSTART PG S NG VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ injects from PG into NG while S is high
+XSTART PG SG NG VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ injects from PG into NG while S is high
 
 * OUTPUTS
 XMIOTA1A IOTA1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=3.98 l=8 ad=1.154 as=1.154 pd=8.54 ps=8.54   $ 250 nA over three units, 3.98/4 of XM4A

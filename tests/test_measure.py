@@ -252,8 +252,8 @@ def test_phase_margin_refuses_a_loop_without_gain():
         measure.phase_margin(frequency, [value * 1e-9 for value in gains])
 
 
-def write_loop(folder, loop, mode, point, pole):
-    frequency, gains = two_pole_loop(1e5, pole)
+def write_loop(folder, loop, mode, point, pole, unity=1e5):
+    frequency, gains = two_pole_loop(unity, pole)
     load_x, load_y = 1e-6, 1e-6
     xv, yv, iy = [], [], []
     for value in gains:
@@ -273,6 +273,9 @@ def write_all_loops(folder, worst_point, worst_mode="normal"):
             for point in measure.POINTS:
                 worst = point == worst_point and mode == worst_mode
                 write_loop(folder, loop, mode, point, 1e5 if worst else 1e6)
+    for loop in measure.PEAK_LOOPS:
+        for point in measure.POINTS:
+            write_loop(folder, loop, "normal", point, 1e6, unity=0.25)
 
 
 @pytest.mark.parametrize("worst_point", [820, 920])
@@ -299,10 +302,10 @@ def test_stability_refuses_a_missing_run(tmp_path):
 
 @pytest.mark.parametrize("worst_drive", ["da0", "dr3"])
 def test_drive_margin_takes_the_worst_drive(tmp_path, worst_drive):
-    for loop, (_, modes) in measure.LOOPS.items():
-        for mode in modes:
-            for point in measure.POINTS:
-                write_loop(str(tmp_path), loop, mode, point, 1e5 if loop == worst_drive else 1e6)
+    write_all_loops(str(tmp_path), None)
+    for mode in measure.LOOPS[worst_drive][1]:
+        for point in measure.POINTS:
+            write_loop(str(tmp_path), worst_drive, mode, point, 1e5)
     figures = measure.stability_figures(str(tmp_path))
     assert figures["pm_drive_deg"] == pytest.approx(51.83, abs=0.2)
     assert figures["pm_servo_deg"] > 80
@@ -311,6 +314,34 @@ def test_drive_margin_takes_the_worst_drive(tmp_path, worst_drive):
 def test_drive_margin_refuses_a_missing_drive(tmp_path):
     write_all_loops(str(tmp_path), 870)
     os.remove(tmp_path / "stability_dr2_normal_870_v.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.stability_figures(str(tmp_path))
+
+
+def test_peak_gain_of_a_known_loop():
+    frequency, gains = two_pole_loop(0.5, 1e6)
+    assert measure.peak_gain_db(gains) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_peak_gain_refuses_a_dead_probe():
+    with pytest.raises(measure.MeasureError):
+        measure.peak_gain_db([0j, 0j])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_gain_db([])
+
+
+@pytest.mark.parametrize("worst_point", [820, 920])
+def test_core_loops_take_the_highest_point(tmp_path, worst_point):
+    write_all_loops(str(tmp_path), 870)
+    write_loop(str(tmp_path), "core", "normal", worst_point, 1e6, unity=0.5)
+    figures = measure.stability_figures(str(tmp_path))
+    assert figures["core_gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert figures["start_gain_db"] == pytest.approx(-12.04, abs=0.01)
+
+
+def test_core_loops_refuse_a_missing_run(tmp_path):
+    write_all_loops(str(tmp_path), 870)
+    os.remove(tmp_path / "stability_casc_normal_820_i.dat")
     with pytest.raises(measure.MeasureError):
         measure.stability_figures(str(tmp_path))
 
