@@ -159,12 +159,14 @@ junctions cost the V-to-I loop about 4 degrees (51.2 degrees without them, 46.9 
 with the earlier 1.8 pF). The kit's card gives 0.79 pA of leakage per drawn island at 70 C and
 1 V of reverse bias, so six islands take 5 pA, 0.05% of the 10 nA floor.
 
-The junction could not stay in the drawn cell: LVS refuses an element that the layout does not
-draw, and Magic's extraction for the kit has no p-well to deep n-well diode. The drawn cell's
-netlist holds no junction, and the sign-off runs count the islands only through the extracted
-capacitance, about 35 fF from each cell's common node to VDD against about 90 fF for the
-junction at 1 V of reverse bias. The margins above, with the larger junctions, are the check
-that covers the difference.
+The junction cannot stay in the drawn cell: LVS refuses an element that the layout does not
+draw, and Magic's extraction for the kit has no p-well to deep n-well diode. For a while the
+drawn cell's netlist held no junction, and the drive islands' junctions were in neither the
+schematic nor the extraction. The cell now brings each island's p-well out as a pin (the cells'
+common nodes MA1 to MR3 and the drives' follower sources SA0 to SR3), and orcvi_vi hangs the
+kit's junction on each in its subcircuit orcvi_wells. The junctions so reach every run, the
+extracted ones included. Benches that wire the pseudo-resistor themselves (pseudor, stability
+and the model's block runs) instantiate orcvi_wells the same way.
 
 V-to-I margin with the string's gate loads
 ------------------------------------------
@@ -174,6 +176,49 @@ where it crosses at 100 kHz. Each cell is now 64 um2 for matching, and its gate 
 0.5 MOhm of averaging resistors, so the string's impedance at node A changes near the crossing.
 Halving the averaging resistors gave 47.6 degrees; doubling OTA2's compensation capacitor to
 3.6 pF gave 65.9 degrees at tt and 65.6 and 66.1 degrees at ss_cold and ff_hot.
+
+Gate drives that oscillated
+---------------------------
+
+Every sign-off row passed while each of the eight gate drives of the pseudo-resistor oscillated.
+A drive is a flipped voltage follower: the follower's drain D sits on a fixed pfet source and
+drives the shunt, whose drain takes the diodes' current at the follower's source S. That loop
+had no compensation, so its only slow node was D with about 60 dB of gain behind it. No bench
+could see it. The stability bench had no probe inside the drives, so the servo and V-to-I
+margins were read about an unstable point, and every transient bench starts from a clean
+operating point with gear steps of 0.1 to 2 us, which damp a MHz oscillation without resolving
+it. The servo watches only the replica, so it never corrects the main string.
+
+Each drive now brings its shunt's drain (H) and its follower's source (S) out as two pins, which
+the parent ties, and the stability bench opens every drive there, main and replica, at 820, 870
+and 920 mV. On the cell as it was (schematic, island junctions in, ``signoff sim`` of the
+stability bench on 2026-12-25) the worst drive margin was -22.4 degrees at tt, -21.9 at ss_cold
+and -22.9 at ff_hot. The new kick bench, with a 2 nA, 20 ns kick into the drive of node NA1 at
+5 us and 5 ns steps, found every drive in a limit cycle of 617 mV peak to peak on D and IOUT
+swinging by 3.49 nA at tt, 75 us after the kick.
+
+We put a MOS capacitor (nfet_01v8, gate on D, 192 um2) from each drive's D to VSS. Its gate
+sits at the shunt's VGS, so it stays inverted at every corner. With 100 um2 the drives had 60.4,
+59.2 and 61.7 degrees (tt, ss_cold, ff_hot), too close to 55 for the extracted cell; with
+192 um2 they have 70.9, 69.7 and 72.1 degrees, and after the seven kicks IOUT ripples by
+0.002 nA and no drive moves by 0.001 mV (schematic, ``signoff sim`` of the stability and kick
+benches on 2026-12-25). The V-to-I and servo margins, read again with the drives stable and the
+junctions in, are in the table of loops below.
+
+Loops of the macro
+------------------
+
+Every feedback loop of the macro is opened by a probe pair in the stability bench (Tian's double
+injection, a zero-volt source from x to y and a current source into x), and its nodes are kicked
+in the kick bench. Loops of the bias core that have no unity crossing at their working point are
+judged by the peak of their loop gain. Figures from the stability bench on the schematic at each
+corner (``signoff sim`` on 2026-12-25), worst over 820, 870 and 920 mV and over the ATEST
+selections that load the loop.
+
+LOOP_TABLE
+
+The mirror's cascode bias and the reference buffer's, OTA and DAC diodes close no loop beyond
+their own node, and each OTA's Miller loop is inside the amplifier loop that is listed.
 
 Sign-off time and DC sweeps
 ---------------------------
