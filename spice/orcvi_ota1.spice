@@ -5,7 +5,7 @@ XMT1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 XMT2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XMB, tail 500 nA
 
 * INPUT PAIR
-XM1 X INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ lvt keeps the tail 0.28 V at ss_cold, 48 um2 for 0.5 mV sigma
+XM1 X INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ lvt keeps the tail 0.28 V at ss_cold, 192 um2 a side gives 0.56 mV of VGS mismatch sigma at 250 nA
 XM2 Y INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ same as XM1
 
 * LOAD

@@ -109,7 +109,7 @@ for s, nodes in strings:
         line(fet(f"XK{s}{j}", "VSS", d, "VSS", "VSS", NR, P["wk"], P["lk"], why))
     for k in range(3):
         g = f"G{s}{k+1}"
-        why = same("avg", "1 Mohm on the narrowest res_high_po, so the averaging current stays small against the diodes' in half the poly")
+        why = same("avg", "1 Mohm of 0.35 um res_high_po in half the poly of 0.69 um; 11 nA at full scale, a fifth of the diodes' current at ss_cold, 0 C")
         first.setdefault("avg", f"XR{s}{k+1}A")
         line(f"XR{s}{k+1}A T{s}{k} {g} VSS {RH} w={P['wavg']:g} l={P['lavg']:g}   $ {why}")
         line(f"XR{s}{k+1}B {g} T{s}{k+1} VSS {RH} w={P['wavg']:g} l={P['lavg']:g}   $ same as {first['avg']}")
