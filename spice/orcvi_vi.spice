@@ -25,14 +25,14 @@ XWA3 MA3 DNW orcvi_pw2dn area=237 pj=83.4   $ same as XWA1
 XWR1 MR1 DNW orcvi_pw2dn area=237 pj=83.4   $ same as XWA1
 XWR2 MR2 DNW orcvi_pw2dn area=237 pj=83.4   $ same as XWA1
 XWR3 MR3 DNW orcvi_pw2dn area=237 pj=83.4   $ same as XWA1
-XWA0D SA0 DNW orcvi_pw2dn area=395 pj=87   $ drive island as drawn
-XWA1D SA1 DNW orcvi_pw2dn area=395 pj=87   $ same as XWA0D
-XWA2D SA2 DNW orcvi_pw2dn area=395 pj=87   $ same as XWA0D
-XWA3D SA3 DNW orcvi_pw2dn area=395 pj=87   $ same as XWA0D
-XWR0D SR0 DNW orcvi_pw2dn area=395 pj=87   $ same as XWA0D
-XWR1D SR1 DNW orcvi_pw2dn area=395 pj=87   $ same as XWA0D
-XWR2D SR2 DNW orcvi_pw2dn area=395 pj=87   $ same as XWA0D
-XWR3D SR3 DNW orcvi_pw2dn area=395 pj=87   $ same as XWA0D
+XWA0D SA0 DNW orcvi_pw2dn area=241 pj=84.6   $ drive island as drawn
+XWA1D SA1 DNW orcvi_pw2dn area=241 pj=84.6   $ same as XWA0D
+XWA2D SA2 DNW orcvi_pw2dn area=241 pj=84.6   $ same as XWA0D
+XWA3D SA3 DNW orcvi_pw2dn area=241 pj=84.6   $ same as XWA0D
+XWR0D SR0 DNW orcvi_pw2dn area=241 pj=84.6   $ same as XWA0D
+XWR1D SR1 DNW orcvi_pw2dn area=241 pj=84.6   $ same as XWA0D
+XWR2D SR2 DNW orcvi_pw2dn area=241 pj=84.6   $ same as XWA0D
+XWR3D SR3 DNW orcvi_pw2dn area=241 pj=84.6   $ same as XWA0D
 .ends orcvi_wells
 
 .subckt orcvi_pw2dn PW DNW area=1 pj=1
