@@ -199,7 +199,7 @@ def draw(layout):
     cell_x = 0.0
     drive_x = 36.97 + ISLAND_SPACE
     cells, drives = [], []
-    for band, (name, drive) in enumerate(zip(CELLS, DRIVES)):
+    for band, name in enumerate(CELLS):
         y = band * BAND
         cells.append(cell_island(cell, cell_x, y, name is None))
         drives.append(drive_island(cell, drive_x, y))
