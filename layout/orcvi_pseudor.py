@@ -346,9 +346,8 @@ def draw(layout):
 
     # SERVO AND BIAS
     # Below the resistors: the nfets in a p ring, then the servo loads and XPB in an n-well ring.
-    last_x = outer_x[outer[-1]]
-    field_x = round(last_x + 2.6 + 3.17, 3)
-    servo_x = round(field_x - 3.17, 3)
+    servo_x = round(max(outer_x[outer[-1]] + 2.6, shunt_box_right + 1.0), 3)
+    field_x = round(servo_x + 3.17, 3)
     servo_y = -2.0
     row_y = servo_y + 1.58
     ring_height = 11.58
