@@ -27,7 +27,7 @@ TIE_Y = 6.0                # T, from the diodes to XP and the averaging resistor
 GATE_Y = -1.0              # G, in the space below the cell
 RUN_Y = -1.6               # B and ICTRL towards the resistors and the servo
 
-# Averaging resistors: 12 segments of 83.585 um; XRX1 and XRX2: 8 segments of 66.21 um
+# Averaging resistors in 12 segments of 83.585 um, XRX1 and XRX2 in 8 of 66.21 um
 SEGMENT = 83.585
 SEGMENTS = 12
 AVERAGE_PITCH = 0.6
@@ -238,7 +238,7 @@ def draw(layout):
     wiring.column("VC", vc_x, 9.505, top_band + 9.505)
 
     # SHUNTS AND COMPENSATION
-    # XK in the p substrate with XH above it; both gates hang on one poly strap.
+    # XK in the p substrate with XH above it, both gates on one poly strap
     fingers = math.ceil(WK / 10)
     finger_w = round(WK / fingers, 3)
     shunt_box_x = well_right + 0.6
@@ -463,7 +463,7 @@ def draw(layout):
         wiring.column(net, outer_x[net], min(ys), max(ys))
 
     # COMPENSATION CAPACITOR
-    # SERVO is the met4 top plate; the met3 bottom plate drops to the loads' ring on VDD.
+    # SERVO is the met4 top plate, and the met3 bottom plate drops to the loads' ring on VDD.
     cap_y = field_y + 4.0
     mim(cell, field_x - 1.5, cap_y, 90, 90)
     wire(cell, "met4", [(mirror.centre(0), row_y + 8.2), (mirror.centre(0), cap_y + 1.0)], 0.6)
