@@ -12,8 +12,8 @@ BAND = 15.15               # one island and the space above it
 COLUMN_PITCH = 0.8         # met3 columns
 
 # Drive compensation XK, in fingers of at most 10 um
-WK = 10
-LK = 10
+WK = 16
+LK = 12
 
 # Island rows, bottom to top: the cell (None is a dummy) and the drive beside it
 CELLS = [None, ("A", 1), ("R", 1), ("A", 2), ("R", 2), ("A", 3), ("R", 3), None]
