@@ -195,3 +195,74 @@ ran short simulations of their own.
        datasheet's integration requirements. State: met: 0 unknown of 3 output bits after reset,
        with all 3 unknown before it (``.ci/run`` on a clean clone of commit 8423ee4); the
        datasheet asks for rst_n from the chip's power-on reset.
+
+Review of the signed-off design
+-------------------------------
+
+A reviewer read the signed-off netlists, benches, layout scripts and model, and ran a loop-gain
+run and a transient of their own on the pseudo-resistor with its bias and trim DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 30 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, state
+   * - DR20
+     - blocks every row on silicon
+     - Each of the eight gate drives of the pseudo-resistor, a flipped voltage follower with no
+       compensation, had a negative phase margin, and a 2 nA kick into one drive started a
+       limit cycle that moved the main string's current while the servo, which watches the
+       replica, stayed put.
+     - A MOS capacitor of 192 um2 of gate from each follower's drain to VSS; the servo and
+       V-to-I margins read again with the drives stable.
+     - Stability bench, a probe in every drive, main and replica (project row
+       ``phase_margin_drive``, 55 degrees); kick bench (project rows ``kick_ripple`` and
+       ``kick_drive_swing``). State: STATE_DR20
+   * - DR21
+     - bench blind
+     - The stability bench had no probe inside the drives, every transient started from a clean
+       operating point with gear steps of 0.1 to 2 us, and the drive islands' p-well junction
+       was in neither schematic nor extraction.
+     - A probe pair in every local loop (drives, the bias core's own loop, its cascode and its
+       start-up) with the peak gain judged where no crossing exists; a kick transient of the
+       whole chain with 5 ns steps; every island's p-well a pin of the cell, with the kit's
+       junction in orcvi_vi.
+     - Stability bench (rows ``phase_margin_drive``, ``loop_gain_bias_core``,
+       ``loop_gain_startup``, ``loop_gain_cascode``), kick bench, and the table of loops in the
+       design notes. State: STATE_DR21
+   * - DR22
+     - row checks the fit point only
+     - The model was compared with the transistors at code 32 alone, so the trim law on which
+       the tester and the yield record rest was never checked at another code.
+     - The model bench also runs the tester's trim on the transistors and compares at codes 0
+       and 63 and at the trimmed code, at 870 mV.
+     - Project row ``model_codes`` (1.5 nA, every corner) and the model coverage record over
+       codes 0, 32, 63 and the trimmed code. State: STATE_DR22
+   * - DR23
+     - figure that cannot fail
+     - The DAC never ran with mismatch, so its largest step read 1/64 by construction.
+     - The trim DAC bench with 20 fixed-seed mismatch samples at tt and ss_cold.
+     - Project rows ``trim_step_mismatch`` (3% in every sample) and
+       ``trim_monotonic_mismatch`` (every sample). State: STATE_DR23
+   * - DR24
+     - costs area, against the design's purpose
+     - The drawn pseudo-resistor was 75,138 um2, most of it 12.5 MOhm of 0.69 um poly and a
+       16.2 pF MIM beside it.
+     - Averaging resistors on 0.35 um res_high_po, the servo's MIM over the resistor field,
+       the islands packed in two dimensions; OTA2's MIM over its devices.
+     - Goals ``orcvi_pseudor.area_um2`` (30,000) and ``orcvi_ota2.area_um2`` (4,000) in
+       signoff/orcvi_vi.toml. State: STATE_DR24
+   * - DR27
+     - costs a re-floorplan
+     - The rows of cells, drives, sources and servo alone took 22,200 um2 in two long rows.
+     - Islands packed in two dimensions.
+     - Goal ``orcvi_pseudor.area_um2``. State: STATE_DR27
+
+The lesser points of the same review: the comment beside OTA1's pair now gives 192 um2 a side
+and 0.56 mV of VGS mismatch sigma at 250 nA (40 fixed-seed samples of the pair alone at tt), and
+the averaging resistors' comment gives their 11 nA at full scale, a fifth of the drive diodes'
+current at ss_cold and 0 C (an operating point of the pseudor bench's deck). LESSER_OTA2

@@ -164,7 +164,8 @@ draw, and Magic's extraction for the kit has no p-well to deep n-well diode. For
 drawn cell's netlist held no junction, and the drive islands' junctions were in neither the
 schematic nor the extraction. The cell now brings each island's p-well out as a pin (the cells'
 common nodes MA1 to MR3 and the drives' follower sources SA0 to SR3), and orcvi_vi hangs the
-kit's junction on each in its subcircuit orcvi_wells. The junctions so reach every run, the
+kit's junction on each in its subcircuit orcvi_wells, sized from the drawn p-wells (237 um2 and
+83.4 um for a cell island, 241 um2 and 84.6 um for a drive island). The junctions so reach every run, the
 extracted ones included. Benches that wire the pseudo-resistor themselves (pseudor, stability
 and the model's block runs) instantiate orcvi_wells the same way.
 
@@ -204,6 +205,22 @@ sits at the shunt's VGS, so it stays inverted at every corner. With 100 um2 the 
 0.002 nA and no drive moves by 0.001 mV (schematic, ``signoff sim`` of the stability and kick
 benches on 2026-12-25). The V-to-I and servo margins, read again with the drives stable and the
 junctions in, are in the table of loops below.
+
+Area of the pseudo-resistor
+---------------------------
+
+The first drawn pseudo-resistor took 75,138 um2, about 25 times a plain 1 MOhm res_high_po. Its
+twelve 1 MOhm averaging resistors were 2120 um of 0.69 um poly each on a 1.2 um pitch, the
+servo's 16.2 pF MIM stood beside them, and the islands of cells, drives and sources ran in two
+rows 354 um wide. The averaging resistors are now 1003 um of 0.35 um res_high_po each, the same
+1 MOhm in half the length, on a 0.6 um pitch, so the field is about a quarter of the old one. The
+MIM sits over that field, whose wiring keeps to li, met1 and met2. The islands stand in eight
+rows of two, each cell beside its replica with a dummy at either end, every drive island beside
+a cell island. Each follower is two 4/8 fingers on the diodes' strip, so a drive island is as
+tall as a cell island. The cell is now 27,773 um2 (``signoff run signoff/orcvi_vi.toml --only
+drc,lvs,goals`` on 2026-12-25). With the narrower resistors the string's nonlinearity, drift and
+tracking stay where they were on the schematic (0.18 nA, 0.45% and 0.17% at worst over the three
+corners and 0, 27 and 70 C, nominal devices, ``signoff sim`` of the pseudor bench).
 
 Loops of the macro
 ------------------
