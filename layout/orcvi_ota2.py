@@ -13,12 +13,14 @@ BIAS = [
 BIAS_NETS = ["TAIL", "TAIL", "VSS", "OUT", "VSS", "IBIAS", "VSS", "OUT", "VSS", "OUT", "VSS",
              "IBIAS", "VSS", "OUT", "VSS", "OUT", "VSS", "IBIAS", "IBIAS"]
 
-# Input pair in common centroid, A A B B B B A A, with TAIL on every source and at both ends
-PAIR = [("dummy", 1)] + [("XM1", 5)] * 2 + [("XM2", 5)] * 4 + [("XM1", 5)] * 2 + [("dummy", 1)]
+# Input pair in common centroid, A A B B B B A A, between two dummies of the fingers' length,
+# with TAIL on every source and on both dummies
+PAIR = [("dummy", 5)] + [("XM1", 5)] * 2 + [("XM2", 5)] * 4 + [("XM1", 5)] * 2 + [("dummy", 5)]
 PAIR_NETS = ["TAIL", "TAIL", "X", "TAIL", "Y", "TAIL", "Y", "TAIL", "X", "TAIL", "TAIL"]
 
-# Loads in two rows, crossed: XM3 XM4 over XM4 XM3. Each dummy joins the drain beside it.
-LOAD_LENGTHS = [1, 20, 20, 1]
+# Loads in two rows, crossed: XM3 XM4 over XM4 XM3, each row between two dummies of the fingers'
+# length. Each dummy joins the drain beside it.
+LOAD_LENGTHS = [20, 20, 20, 20]
 LOWER_NETS = ["X", "X", "VDD", "Y", "Y"]
 UPPER_NETS = ["Y", "Y", "VDD", "X", "X"]
 
@@ -31,6 +33,7 @@ SEGMENT = 50.0
 SEGMENT_PITCH = 1.2   # rpm shared, poly 0.51 apart
 PITCH = 0.55          # met2 tracks
 WIDTH = 0.32
+LEFT = -3.4           # outer edge of both rings
 
 
 def rise(cell, row, nets, tracks, skip=()):
@@ -110,13 +113,13 @@ def draw(layout):
     track(cell, bias_tracks["TAIL"], tail_xs)
     track(cell, bias_tracks["IBIAS"], xs_of(bias, BIAS_NETS, "IBIAS"))
 
-    p_ring = (-3.4, -1.76, bias.right + 1.09, pair_tracks["Y"] + 1.05)
+    p_ring = (LEFT, -1.76, bias.right + 1.09, pair_tracks["Y"] + 1.05)
 
-    # LOADS AND SECOND STAGE
+    # LOADS
     n_bottom = p_ring[3] + 0.6
     lower_tracks = {"X": n_bottom + 1.2, "Y": n_bottom + 1.2 + PITCH}
-    lower = Row(cell, "p", 1.0, lower_tracks["Y"] + 1.2, 2, LOAD_LENGTHS)
-    upper = Row(cell, "p", 1.0, lower.top + 1.01, 2, LOAD_LENGTHS)
+    lower = Row(cell, "p", LEFT + 1.09, lower_tracks["Y"] + 1.2, 2, LOAD_LENGTHS)
+    upper = Row(cell, "p", lower.x, lower.top + 1.01, 2, LOAD_LENGTHS)
     upper_tracks = {"X": upper.top + 1.2, "Y": upper.top + 1.2 + PITCH}
 
     # The rows' gate straps meet in one poly bar on X, tied to XM3's drain by li.
@@ -137,23 +140,25 @@ def draw(layout):
             wire(cell, "met1", [(x, y), (x, tracks[net])], PAD)
             met1_to_met2(cell, x, tracks[net])
 
-    stage = Row(cell, "p", lower.right + 2.0, lower.y, 4, [4, 4, 4, 4])
-    stage_gate_y = stage.strap([0, 1, 2, 3], "above", [stage.gate_centre(g) for g in range(4)])
-    out_y = lower_tracks["X"]
+    # SECOND STAGE
+    # Its own row over the loads' right end, with the gate strap below on Y and OUT above
+    stage = Row(cell, "p", lower.right - 17.45, upper_tracks["Y"] + 1.2, 4, [4, 4, 4, 4])
+    stage_gate_y = stage.strap([0, 1, 2, 3], "below", [stage.gate_centre(g) for g in range(4)])
+    out_y = stage.top + 1.2
     rise(cell, stage, STAGE_NETS, {"OUT": out_y})
     x = stage.gate_centre(0)
     li_to_met1(cell, x, stage_gate_y)
     wire(cell, "met1", [(x, stage_gate_y), (x, upper_tracks["Y"])], PAD)
     met1_to_met2(cell, x, upper_tracks["Y"])
 
-    n_ring = (-0.09, n_bottom, stage.right + 1.09, upper_tracks["Y"] + 1.05)
+    n_ring = (LEFT, n_bottom, max(lower.right, stage.right) + 1.09, out_y + 1.05)
 
-    # VDD strips drop to the ring's lower side.
-    for row, nets in ((lower, LOWER_NETS), (stage, STAGE_NETS)):
+    # VDD strips to the nearer side of the ring
+    for x in xs_of(lower, LOWER_NETS, "VDD"):
+        rect(cell, "met1", x - 0.145, n_ring[1] + 0.1, x + 0.145, lower.y + 0.3)
+    for row, nets in ((upper, UPPER_NETS), (stage, STAGE_NETS)):
         for x in xs_of(row, nets, "VDD"):
-            rect(cell, "met1", x - 0.145, n_ring[1] + 0.1, x + 0.145, row.y + 0.3)
-    x = upper.centre(UPPER_NETS.index("VDD"))
-    rect(cell, "met1", x - 0.145, upper.top - 0.3, x + 0.145, n_ring[3] - 0.1)
+            rect(cell, "met1", x - 0.145, row.top - 0.3, x + 0.145, n_ring[3] - 0.1)
 
     tap_ring(cell, "n", *n_ring)
 
@@ -164,13 +169,36 @@ def draw(layout):
         met1_to_met2(cell, x, vss_y)
     tap_ring(cell, "p", *p_ring)
 
+    # COMPENSATION CAPACITOR
+    # The MIM covers the left of the devices, so no met3 goes there. Z is the met4 top plate;
+    # the met3 bottom plate is OUT and grows a strip on its right that takes both OUT tracks.
+    cap_x = LEFT - 0.56 + 0.14
+    cap_y = p_ring[1] - 0.125 + 0.14
+    mim(cell, cap_x, cap_y, CAP, CAP)
+    cap_right = cap_x + CAP
+    out_x = cap_right + 0.9
+    rect(cell, "met3", cap_right, cap_y - 0.14, cap_right + 1.3, cap_y + CAP + 0.14)
+    for y in (bias_tracks["OUT"], out_y):
+        met2_to_met3(cell, out_x, y)
+    track(cell, bias_tracks["OUT"], xs_of(bias, BIAS_NETS, "OUT") + [out_x])
+    track(cell, out_y, xs_of(stage, STAGE_NETS, "OUT") + [out_x])
+
+    met1_to_met2(cell, *z_pad)
+    met2_to_met3(cell, *z_pad)
+    met3_to_met4(cell, *z_pad)
+    rect(cell, "met3", z_pad[0] - 0.3, z_pad[1] - 0.3, z_pad[0] + 0.3, z_pad[1] + 0.3)
+    wire(cell, "met4", [z_pad, (cap_right - 1.0, z_pad[1])], 0.6)
+
     # X AND Y COLUMNS, MET3
-    x_column = -2.0
-    y_column = y_pad[0]
+    # Both clear the OUT strip by the wide-met3 space and the plate by 1.2 um (capm.2b); Y comes
+    # from the resistor in met2.
+    x_column = cap_right + 1.3 + 0.4 + 0.25
+    y_column = x_column + 0.9
     for y in (pair_tracks["X"], lower_tracks["X"], upper_tracks["X"]):
         met2_to_met3(cell, x_column, y)
     wire(cell, "met3", [(x_column, pair_tracks["X"]), (x_column, upper_tracks["X"])], 0.4)
-    met1_to_met2(cell, y_pad[0], y_pad[1])
+    met1_to_met2(cell, *y_pad)
+    track(cell, y_pad[1], [y_pad[0], y_column])
     for y in (y_pad[1], pair_tracks["Y"], lower_tracks["Y"], upper_tracks["Y"]):
         met2_to_met3(cell, y_column, y)
     wire(cell, "met3", [(y_column, y_pad[1]), (y_column, upper_tracks["Y"])], 0.4)
@@ -182,25 +210,6 @@ def draw(layout):
         track(cell, tracks["X"], xs_of(row, nets, "X") + dummies + [x_column])
         track(cell, tracks["Y"], xs_of(row, nets, "Y") + dummies + [y_column])
     track(cell, upper_tracks["Y"], [upper.gate_centre(3), stage.gate_centre(0)])
-
-    # COMPENSATION CAPACITOR
-    # Z is the met4 top plate; the met3 bottom plate is OUT and grows a column to the left
-    # that takes both OUT tracks.
-    cap_x = max(p_ring[2], n_ring[2]) + 3.0
-    cap_y = z_pad[1] - 2.0
-    mim(cell, cap_x, cap_y, CAP, CAP)
-    out_x = cap_x - 0.9
-    rect(cell, "met3", cap_x - 1.3, cap_y - 0.14, cap_x, cap_y + CAP + 0.14)
-    for y in (bias_tracks["OUT"], out_y):
-        met2_to_met3(cell, out_x, y)
-    track(cell, bias_tracks["OUT"], xs_of(bias, BIAS_NETS, "OUT") + [out_x])
-    track(cell, out_y, xs_of(stage, STAGE_NETS, "OUT") + [out_x])
-
-    met1_to_met2(cell, *z_pad)
-    met2_to_met3(cell, *z_pad)
-    met3_to_met4(cell, *z_pad)
-    rect(cell, "met3", z_pad[0] - 0.3, z_pad[1] - 0.3, z_pad[0] + 0.3, z_pad[1] + 0.3)
-    wire(cell, "met4", [z_pad, (cap_x + 1.0, z_pad[1])], 0.6)
 
     # PORTS
     port_x = p_ring[0] - 0.4
