@@ -18,8 +18,8 @@ BIAS_NETS = ["TAIL", "TAIL", "VSS", "OUT", "VSS", "IBIAS", "VSS", "OUT", "VSS", 
 PAIR = [("dummy", 5)] + [("XM1", 5)] * 2 + [("XM2", 5)] * 4 + [("XM1", 5)] * 2 + [("dummy", 5)]
 PAIR_NETS = ["TAIL", "TAIL", "X", "TAIL", "Y", "TAIL", "Y", "TAIL", "X", "TAIL", "TAIL"]
 
-# Loads in two rows, crossed: XM3 XM4 over XM4 XM3, each row between two dummies of the fingers'
-# length. Each dummy joins the drain beside it.
+# Loads in two rows, crossed: XM3 XM4 over XM4 XM3, with a dummy of the fingers' length at each
+# end of each row
 LOAD_LENGTHS = [20, 20, 20, 20]
 LOWER_NETS = ["X", "X", "VDD", "Y", "Y"]
 UPPER_NETS = ["Y", "Y", "VDD", "X", "X"]
@@ -131,14 +131,6 @@ def draw(layout):
 
     rise(cell, lower, LOWER_NETS, lower_tracks)
     rise(cell, upper, UPPER_NETS, upper_tracks)
-    for row, nets, side, tracks in ((lower, LOWER_NETS, "below", lower_tracks),
-                                    (upper, UPPER_NETS, "above", upper_tracks)):
-        for gate, diffusion in ((0, 0), (3, 4)):
-            net = nets[diffusion]
-            x, y = row.gate_contact(gate, side)
-            li_to_met1(cell, x, y)
-            wire(cell, "met1", [(x, y), (x, tracks[net])], PAD)
-            met1_to_met2(cell, x, tracks[net])
 
     # SECOND STAGE
     # Its own row over the loads' right end, with the gate strap below on Y and OUT above
@@ -152,6 +144,14 @@ def draw(layout):
     met1_to_met2(cell, x, upper_tracks["Y"])
 
     n_ring = (LEFT, n_bottom, max(lower.right, stage.right) + 1.09, out_y + 1.05)
+
+    # The load dummies at each end share one contact between the rows and are held off on VDD. With
+    # their gates on their drains, the 20 um channels loaded X and Y and took 2 degrees of margin.
+    for gate, side in ((0, n_ring[0] + PAD / 2), (3, n_ring[2] - PAD / 2)):
+        lower.gate_contact(gate, "above")
+        x, y = upper.gate_contact(gate, "below")
+        li_to_met1(cell, x, y)
+        wire(cell, "met1", [(x, y), (side, y)], PAD)
 
     # VDD strips to the nearer side of the ring
     for x in xs_of(lower, LOWER_NETS, "VDD"):
@@ -206,10 +206,9 @@ def draw(layout):
     track(cell, pair_tracks["X"], xs_of(pair, PAIR_NETS, "X") + [x_column])
     track(cell, pair_tracks["Y"], xs_of(pair, PAIR_NETS, "Y") + [y_column])
     for row, nets, tracks in ((lower, LOWER_NETS, lower_tracks), (upper, UPPER_NETS, upper_tracks)):
-        dummies = [row.gate_centre(0), row.gate_centre(3)]
-        track(cell, tracks["X"], xs_of(row, nets, "X") + dummies + [x_column])
-        track(cell, tracks["Y"], xs_of(row, nets, "Y") + dummies + [y_column])
-    track(cell, upper_tracks["Y"], [upper.gate_centre(3), stage.gate_centre(0)])
+        track(cell, tracks["X"], xs_of(row, nets, "X") + [x_column])
+        track(cell, tracks["Y"], xs_of(row, nets, "Y") + [y_column])
+    track(cell, upper_tracks["Y"], [y_column, stage.gate_centre(0)])
 
     # PORTS
     port_x = p_ring[0] - 0.4

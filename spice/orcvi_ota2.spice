@@ -22,6 +22,10 @@ XM3A X X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.29 pd=2.29 ps=2.2
 XM3B X X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.29 pd=2.29 ps=2.29   $ same as XM3A
 XM4A Y X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.29 pd=2.29 ps=2.29   $ same as XM3A
 XM4B Y X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.29 pd=2.29 ps=2.29   $ same as XM3A
+XMD1 X VDD X VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ dummy at a load row's end, off on VDD so it adds no channel to X; LVS keeps it since its gate is not on its drain
+XMD2 X VDD X VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ same as XMD1
+XMD3 Y VDD Y VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ same as XMD1, on Y
+XMD4 Y VDD Y VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ same as XMD3
 
 * SECOND STAGE
 XM5A OUT Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58   $ four 4/4 fingers, 20x the load's W/L at 20x its current, so Y sits at X
