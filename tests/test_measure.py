@@ -293,9 +293,10 @@ def test_stability_takes_the_worst_atest_selection(tmp_path):
     assert figures["pm_sub_deg"] > 80
 
 
-def test_stability_refuses_a_missing_run(tmp_path):
+@pytest.mark.parametrize("run", ["sub_mon_920_i", "dr2_normal_870_v", "casc_normal_820_i"])
+def test_stability_refuses_a_missing_run(tmp_path, run):
     write_all_loops(str(tmp_path), 870)
-    os.remove(tmp_path / "stability_sub_mon_920_i.dat")
+    os.remove(tmp_path / f"stability_{run}.dat")
     with pytest.raises(measure.MeasureError):
         measure.stability_figures(str(tmp_path))
 
@@ -309,13 +310,6 @@ def test_drive_margin_takes_the_worst_drive(tmp_path, worst_drive):
     figures = measure.stability_figures(str(tmp_path))
     assert figures["pm_drive_deg"] == pytest.approx(51.83, abs=0.2)
     assert figures["pm_servo_deg"] > 80
-
-
-def test_drive_margin_refuses_a_missing_drive(tmp_path):
-    write_all_loops(str(tmp_path), 870)
-    os.remove(tmp_path / "stability_dr2_normal_870_v.dat")
-    with pytest.raises(measure.MeasureError):
-        measure.stability_figures(str(tmp_path))
 
 
 def test_peak_gain_of_a_known_loop():
@@ -337,13 +331,6 @@ def test_core_loops_take_the_highest_point(tmp_path, worst_point):
     figures = measure.stability_figures(str(tmp_path))
     assert figures["core_gain_db"] == pytest.approx(-6.02, abs=0.01)
     assert figures["start_gain_db"] == pytest.approx(-12.04, abs=0.01)
-
-
-def test_core_loops_refuse_a_missing_run(tmp_path):
-    write_all_loops(str(tmp_path), 870)
-    os.remove(tmp_path / "stability_casc_normal_820_i.dat")
-    with pytest.raises(measure.MeasureError):
-        measure.stability_figures(str(tmp_path))
 
 
 # COMMAND LINE
