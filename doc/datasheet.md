@@ -26,7 +26,14 @@ A unity-gain difference amplifier subtracts VREF810 above an internal level VREF
 VSUB = VIN - VREF810 + VREFI. OTA2 forces VSUB onto node A through a PMOS pass device, across a
 pseudo-resistor of 1 MOhm made of three cells of nfet_01v8_lvt in deep n-well. A servo holds a
 replica string at Vx while it carries ICTRL, so R = Vx/ICTRL, and the trim DAC sets
-ICTRL = Iu (64 + code). A wide-swing cascode mirror copies the pass current to IOUT, 1:1.
+ICTRL = Iu (64 + code). Each string node has its own gate drive, a flipped voltage follower
+compensated by a MOS capacitor on its drain. A wide-swing cascode mirror copies the pass current
+to IOUT, 1:1.
+
+The drawn V-to-I core holds OTA2 in 3,601 um2, the pseudo-resistor in 27,773 um2 and the mirror
+in 650 um2. The pseudo-resistor stays about nine times the area of a plain 1 MOhm res_high_po
+(about 3,000 um2): its replica string and servo are what make its value Vx/ICTRL exactly, so
+that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
 
 ## Pins
 
@@ -204,8 +211,10 @@ trim, whose simulated worst case is 1.08% over the mismatch samples.
   buffer, OTA1, follower, resistor network and mux ran from their schematics with wire-load
   estimates, and the V-to-I bench of the drawn core (0.152 nA of nonlinearity against 1 nA) stays
   open because its bias and DAC have no layout.
-- The p-well to deep n-well junctions of the pseudo-resistor islands are counted in the design
-  notes, not in the extracted netlist, because LVS refuses them in the drawn cell.
+- The p-well to deep n-well junctions of the pseudo-resistor's islands are not in its extracted
+  netlist, because Magic's extraction holds none and LVS refuses an undrawn one. They are the
+  kit's junction on the islands' pins in orcvi_vi, sized from the drawn p-wells, so every run
+  carries them.
 - Mismatch ran at the corners that each row names (offset at tt, string tracking at tt and
   ss_cold, trim at ss_cold and ff_hot), with fixed seeds, not at every corner.
 - The crossings of the ranges (fast and hot at low supply, slow and cold at high supply, passives
