@@ -221,7 +221,7 @@ run and a transient of their own on the pseudo-resistor with its bias and trim D
        V-to-I margins read again with the drives stable.
      - Stability bench, a probe in every drive, main and replica (project row
        ``phase_margin_drive``, 55 degrees); kick bench (project rows ``kick_ripple`` and
-       ``kick_drive_swing``). State: STATE_DR20
+       ``kick_drive_swing``). State: met: worst drive margin 70.6 degrees (ss_cold), and after the kicks IOUT ripples by 0.0021 nA and no drive moves by 0.001 mV at any corner (``.ci/run`` on a clean clone of commit df47c73, three drawn leaves extracted). Before the fix the same probes read -22.4 degrees at tt and the kick bench found a 617 mV limit cycle (design notes, Gate drives that oscillated).
    * - DR21
      - bench blind
      - The stability bench had no probe inside the drives, every transient started from a clean
@@ -233,7 +233,7 @@ run and a transient of their own on the pseudo-resistor with its bias and trim D
        junction in orcvi_vi.
      - Stability bench (rows ``phase_margin_drive``, ``loop_gain_bias_core``,
        ``loop_gain_startup``, ``loop_gain_cascode``), kick bench, and the table of loops in the
-       design notes. State: STATE_DR21
+       design notes. State: met: every loop of the macro is opened (design notes, Loops of the macro); with the drives stable and the junctions in, the servo has 66.2 and the V-to-I loop 65.3 degrees at worst, and the bias core's loop peaks at -9.0 dB, the start-up loop at -90.6 dB and the cascode loop at -33.0 dB (``.ci/run`` on a clean clone of commit df47c73, three drawn leaves extracted).
    * - DR22
      - row checks the fit point only
      - The model was compared with the transistors at code 32 alone, so the trim law on which
@@ -241,13 +241,13 @@ run and a transient of their own on the pseudo-resistor with its bias and trim D
      - The model bench also runs the tester's trim on the transistors and compares at codes 0
        and 63 and at the trimmed code, at 870 mV.
      - Project row ``model_codes`` (1.5 nA, every corner) and the model coverage record over
-       codes 0, 32, 63 and the trimmed code. State: STATE_DR22
+       codes 0, 32, 63 and the trimmed code. State: met: 0.156 nA at worst (ss_cold) (``.ci/run`` on a clean clone of commit df47c73, three drawn leaves extracted).
    * - DR23
      - figure that cannot fail
      - The DAC never ran with mismatch, so its largest step read 1/64 by construction.
      - The trim DAC bench with 20 fixed-seed mismatch samples at tt and ss_cold.
      - Project rows ``trim_step_mismatch`` (3% in every sample) and
-       ``trim_monotonic_mismatch`` (every sample). State: STATE_DR23
+       ``trim_monotonic_mismatch`` (every sample). State: met: largest step 1.77% (ss_cold, sample 2), every one of the 20 samples monotonic at tt and ss_cold (``.ci/run`` on a clean clone of commit df47c73, three drawn leaves extracted).
    * - DR24
      - costs area, against the design's purpose
      - The drawn pseudo-resistor was 75,138 um2, most of it 12.5 MOhm of 0.69 um poly and a
@@ -255,14 +255,14 @@ run and a transient of their own on the pseudo-resistor with its bias and trim D
      - Averaging resistors on 0.35 um res_high_po, the servo's MIM over the resistor field,
        the islands packed in two dimensions; OTA2's MIM over its devices.
      - Goals ``orcvi_pseudor.area_um2`` (30,000) and ``orcvi_ota2.area_um2`` (4,000) in
-       signoff/orcvi_vi.toml. State: STATE_DR24
+       signoff/orcvi_vi.toml. State: met: pseudo-resistor 27,773 um2, OTA2 3,601 um2 (``signoff run signoff/orcvi_vi.toml`` in the same ``.ci/run``, SIGNOFF OPEN with ``vi_nonlinearity`` its only pending row).
    * - DR27
      - costs a re-floorplan
      - The rows of cells, drives, sources and servo alone took 22,200 um2 in two long rows.
      - Islands packed in two dimensions.
-     - Goal ``orcvi_pseudor.area_um2``. State: STATE_DR27
+     - Goal ``orcvi_pseudor.area_um2``. State: met: 27,773 um2 with the islands in eight rows of two, as for DR24.
 
 The lesser points of the same review: the comment beside OTA1's pair now gives 192 um2 a side
 and 0.56 mV of VGS mismatch sigma at 250 nA (40 fixed-seed samples of the pair alone at tt), and
 the averaging resistors' comment gives their 11 nA at full scale, a fifth of the drive diodes'
-current at ss_cold and 0 C (an operating point of the pseudor bench's deck). LESSER_OTA2
+current at ss_cold and 0 C (an operating point of the pseudor bench's deck). OTA2's pair now has L=5 dummies at both ends, and each load row L=20 dummies at both ends.

@@ -194,17 +194,26 @@ Each drive now brings its shunt's drain (H) and its follower's source (S) out as
 the parent ties, and the stability bench opens every drive there, main and replica, at 820, 870
 and 920 mV. On the cell as it was (schematic, island junctions in, ``signoff sim`` of the
 stability bench on 2026-12-25) the worst drive margin was -22.4 degrees at tt, -21.9 at ss_cold
-and -22.9 at ff_hot. The new kick bench, with a 2 nA, 20 ns kick into the drive of node NA1 at
-5 us and 5 ns steps, found every drive in a limit cycle of 617 mV peak to peak on D and IOUT
-swinging by 3.49 nA at tt, 75 us after the kick.
+and -22.9 at ff_hot. The new kick bench (seven 2 nA, 20 ns kicks with 5 ns steps, the first into
+the drive of node NA1 at 5 us) found every drive in a limit cycle of 617 mV peak to peak on D
+and IOUT swinging by 3.49 nA over 75 to 80 us at tt.
 
 We put a MOS capacitor (nfet_01v8, gate on D, 192 um2) from each drive's D to VSS. Its gate
-sits at the shunt's VGS, so it stays inverted at every corner. With 100 um2 the drives had 60.4,
+sits at the shunt's VGS, 0.65 to 0.68 V over the three corners in the kick bench. With 100 um2 the drives had 60.4,
 59.2 and 61.7 degrees (tt, ss_cold, ff_hot), too close to 55 for the extracted cell; with
 192 um2 they have 70.9, 69.7 and 72.1 degrees, and after the seven kicks IOUT ripples by
 0.002 nA and no drive moves by 0.001 mV (schematic, ``signoff sim`` of the stability and kick
 benches on 2026-12-25). The V-to-I and servo margins, read again with the drives stable and the
 junctions in, are in the table of loops below.
+
+Figures far below their unit
+----------------------------
+
+The first clean-clone run with the kick bench failed two rows that were met: signoff took the
+kick bench's drive swing (0.0005 mV against 1 mV) and the test-mode difference at ss_cold
+(1e-5 nA, the solver's last digit, against 0.5 nA) for figures printed without their unit's
+prefix. Both are printed in the row's unit, so the two benches now list them under as_printed,
+which leaves the limits as they are.
 
 Area of the pseudo-resistor
 ---------------------------
@@ -228,14 +237,73 @@ Loops of the macro
 Every feedback loop of the macro is opened by a probe pair in the stability bench (Tian's double
 injection, a zero-volt source from x to y and a current source into x), and its nodes are kicked
 in the kick bench. Loops of the bias core that have no unity crossing at their working point are
-judged by the peak of their loop gain. Figures from the stability bench on the schematic at each
-corner (``signoff sim`` on 2026-12-25), worst over 820, 870 and 920 mV and over the ATEST
-selections that load the loop.
+judged by the peak of their loop gain, held to -6 dB. Figures from the stability bench at the
+three corners in ``signoff run signoff/orcvi.toml`` (``.ci/run`` on a clean clone of commit
+df47c73, OTA2, the pseudo-resistor and the mirror extracted), worst over 820, 870 and 920 mV and
+over the ATEST selections that load the loop. The kick bench puts a 2 nA, 20 ns pulse into a
+main drive's follower drain, a main-string gate, node A, VSUB, VREFI, ICTRL and the bias core's
+PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 24 32 16 14 14
 
-The mirror's cascode bias and the reference buffer's, OTA and DAC diodes close no loop beyond
-their own node, and each OTA's Miller loop is inside the amplifier loop that is listed.
+   * - Loop
+     - Probe (x to y)
+     - Figure
+     - Worst
+     - Corner
+   * - Subtractor: OTA1, follower, R1 to R4
+     - OTA1's output to the follower's gate; normal mode and ATEST on VSUB and on the monitor
+     - pm_sub_deg
+     - 63.4 deg
+     - ff_hot
+   * - V-to-I: OTA2, pass device, string
+     - OTA2's output to the pass and IOUT gates; normal mode and ATEST on VSUB
+     - pm_vi_deg
+     - 65.3 deg
+     - ss_cold
+   * - Reference buffer
+     - VREFI to the buffer's sense input; normal mode and ATEST on VSUB and on VREFI
+     - pm_ref_deg
+     - 61.9 deg
+     - ff_hot
+   * - Pseudo-resistor servo
+     - SERVO to VC; normal mode and ATEST on VSUB
+     - pm_servo_deg
+     - 66.2 deg
+     - ss_cold
+   * - CTAT follower of the bias core
+     - CY to CYG; normal mode and ATEST on the monitor
+     - pm_ctat_deg
+     - 66.1 deg
+     - ff_hot
+   * - Gate drives, eight (main A0 to A3, replica R0 to R3)
+     - each shunt's drain H to its follower's source S
+     - pm_drive_deg
+     - 70.6 deg
+     - ss_cold
+   * - Bias core's own positive loop
+     - NG to the ratioed devices' gates NGC
+     - core_gain_db
+     - -9.0 dB
+     - ss_cold
+   * - Start-up
+     - the sense node S to the start-up device's gate SG
+     - start_gain_db
+     - -90.6 dB
+     - ff_hot
+   * - Core cascode bias
+     - VCP to the cascode's gate VCPG
+     - cascode_gain_db
+     - -33.0 dB
+     - ss_cold
+
+Two diode-connected stacks have no probe. The mirror's cascode bias is a plain diode on a fixed
+current, and the trim DAC's reference is a self-cascoded diode whose inner node is the low
+impedance of its cascode's source, so each has one slow node and nothing to ring against. The
+Miller loop of each OTA is part of the amplifier loop listed for it and is not opened on its
+own.
 
 Sign-off time and DC sweeps
 ---------------------------
@@ -274,7 +342,9 @@ run at ff_hot and the pseudor runs at tt gave the same figures to the last print
 clean-clone run (``signoff sim`` on 2026-12-25).
 `.ci/run` on a clean clone of commit 8423ee4 then took 21 minutes (1,263 s; the chain's
 configuration 1,145 s of simulation), with every figure equal to that of the run of commit
-0324f19.
+0324f19. With the drive probes, the bias core's probes, the kick bench, the model at four codes
+and the DAC's mismatch samples added, `.ci/run` on a clean clone of commit df47c73 took 16
+minutes (963 s, the chain's specification rows 850 s).
 
 Model without the V-to-I stage's offset
 ---------------------------------------

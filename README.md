@@ -18,48 +18,57 @@ front end, so that Iout = 1 uA/V x (Vin - 810 mV). It runs on one supply of 1.62
 A unity-gain difference amplifier (OTA1 with a source follower and res_high_po feedback)
 subtracts the 810 mV reference above an internal level VREFI. OTA2 forces the result onto node A
 through a PMOS pass device, across a current-controlled pseudo-resistor of 1 MOhm made of three
-cells of nfet_01v8_lvt, each with its own gate-average drive. A servo holds a replica string at
-Vx = IVX x Rx while it carries ICTRL, so R = Vx/ICTRL, and the 6-bit trim DAC sets
-ICTRL = 1 nA x (64 + code) at tt. A wide-swing cascode mirror copies the pass current to IOUT.
+cells of nfet_01v8_lvt, each with its own compensated gate-average drive. A servo holds a
+replica string at Vx = IVX x Rx while it carries ICTRL, so R = Vx/ICTRL, and the 6-bit trim DAC
+sets ICTRL = 1 nA x (64 + code) at tt. A wide-swing cascode mirror copies the pass current to
+IOUT.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 8423ee4 on 2026-12-25, whose run of
+Figures from `.ci/run` on a clean clone of commit df47c73 on 2026-12-25, whose run of
 signoff/orcvi.toml ended SIGNOFF PASS and whose run of signoff/orcvi_vi.toml ended SIGNOFF OPEN
 (one row pending, below). OTA2, the pseudo-resistor and the mirror ran from their extracted
-layouts (capacitance only); the other leaves ran from their schematics, which carry junction
-areas and wire-load estimates. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot
-(1.98 V, 70 C), with the temperature and supply points that each row names.
+layouts (capacitance only), with the pseudo-resistor's island junctions held in orcvi_vi; the
+other leaves ran from their schematics, which carry junction areas and wire-load estimates.
+Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with the
+temperature and supply points that each row names.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
-| Output at 870 mV, code 32, before trim | 54 to 66 nA | 60.35 nA | tt |
-| Output at 870 mV after trim at 27 C | 54 to 66 nA | 59.88 to 60.35 nA | tt |
-| Full-scale gain error after trim, 0 to 70 C and supply | at most 5% | 0.90% | ss_cold, 0 C, 1.98 V |
-| Gain error after trim (stretch) | at most 2% | 0.90% | ss_cold, 0 C, 1.98 V |
-| Nonlinearity over 820 to 920 mV | at most 1 nA | 0.12 nA | ss_cold |
+| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.59 nA | tt |
+| Output at 870 mV after trim at 27 C | 54 to 66 nA | 59.98 to 60.21 nA | ss_cold |
+| Full-scale gain error after trim, 0 to 70 C and supply | at most 5% | 0.43% | tt, 0 C, 1.98 V |
+| Gain error after trim (stretch) | at most 2% | 0.43% | tt, 0 C, 1.98 V |
+| Nonlinearity over 820 to 920 mV | at most 1 nA | 0.11 nA | ss_cold |
 | Output change for a load 0.3 to 0.6 V below VDD | at most 1 nA | 0.11 nA | ff_hot |
-| Trim codes left at either end | at least 4 | 19 | ff_hot |
+| Trim codes left at either end | at least 4 | 18 | ss_cold |
 | Largest resistance step between codes | at most 3% | 1.56% | ff_hot |
-| Input-referred offset before trim, sigma of 50 samples | at most 3 mV | 1.81 mV | tt |
-| Supply current | at most 30 uA | 10.4 uA | tt |
-| Phase margin, subtractor / V-to-I / reference / servo | at least 55 deg | 63.4 / 66.9 / 64.1 / 64.1 deg | ff_hot, ff_hot, ff_hot, ss_cold |
+| Largest step, every one of 20 mismatch samples | at most 3% | 1.77% | ss_cold |
+| DAC monotonic, every one of 20 mismatch samples | every sample | every sample | tt and ss_cold |
+| Input-referred offset before trim, sigma of 50 samples | at most 3 mV | 1.96 mV | tt |
+| Supply current | at most 30 uA | 10.5 uA | tt |
+| Phase margin, subtractor / V-to-I / reference / servo | at least 55 deg | 63.4 / 65.3 / 61.9 / 66.2 deg | ff_hot, ss_cold, ff_hot, ss_cold |
 | Phase margin of the CTAT follower loop in the bias core | at least 55 deg | 66.1 deg | ff_hot |
-| Settling after a 10 us or 1 ms supply ramp | at most 1000 us | 504 us | ss_cold, 10 us ramp |
-| Settling from the zero-current bias state | at most 1000 us | 391 us | ss_cold |
-| Pseudo-resistor string nonlinearity at 0, 27 and 70 C | at most 0.5 nA | 0.17 nA | ss_cold, 0 C |
-| Pseudo-resistor drift against 27 C at code 32 | at most 0.5% | 0.44% | ff_hot, 70 C |
-| Main string against replica, sigma of 20 samples | at most 2% | 1.45% | ss_cold |
-| Trim codes left, every one of 10 samples | at least 4 | 11 | ss_cold |
-| Gain error after trim, every one of 10 samples | at most 5% | 1.08% | ss_cold |
-| Gain change from 1.62 to 1.98 V after the 1.80 V trim, 27 C | at most 0.5% | 0.21% | ff_hot |
-| Output change with VFORCE grounded, normal mode | at most 0.5 nA | 0.0006 nA | tt |
-| Test mode against normal mode | at most 0.5 nA | 0 nA as printed | every corner |
+| Phase margin of the worst pseudo-resistor gate drive | at least 55 deg | 70.6 deg | ss_cold |
+| Peak loop gain of the bias core / start-up / core cascode | at most -6 dB | -9.0 / -90.6 / -33.0 dB | ss_cold, ff_hot, ss_cold |
+| IOUT ripple 5 us after seven 2 nA, 20 ns kicks | at most 0.05 nA | 0.0021 nA | tt |
+| Swing of the worst gate drive after the kicks | at most 1 mV | 0.0005 mV | ss_cold |
+| Settling after a 10 us or 1 ms supply ramp | at most 1000 us | 498 us | ss_cold, 10 us ramp |
+| Settling from the zero-current bias state | at most 1000 us | 343 us | ss_cold |
+| Pseudo-resistor string nonlinearity at 0, 27 and 70 C | at most 0.5 nA | 0.16 nA | ss_cold, 0 C |
+| Pseudo-resistor drift against 27 C at code 32 | at most 0.5% | 0.42% | ff_hot, 70 C |
+| Main string against replica, sigma of 20 samples | at most 2% | 1.46% | ss_cold |
+| Trim codes left, every one of 10 samples | at least 4 | 12 | ss_cold |
+| Gain error after trim, every one of 10 samples | at most 5% | 1.54% | ff_hot |
+| Gain change from 1.62 to 1.98 V after the 1.80 V trim, 27 C | at most 0.5% | 0.20% | ff_hot |
+| Output change with VFORCE grounded, normal mode | at most 0.5 nA | -0.0005 nA | ss_cold |
+| Test mode against normal mode | at most 0.5 nA | 0.00001 nA | ss_cold |
 | Same at 920 mV, mean ± 3 sigma of 20 mismatch samples | at most 0.5 nA | -0.18 to 0.15 nA | tt |
 | Test mode entered by the key, d_cosim of orcvi_tap | 1 | 1 | every corner |
-| Output change with VIN grounded, test mode | at most 0.5 nA | 0.001 nA | ss_cold |
-| Model against transistors at 870 mV, code 32 | at most 1.5 nA | 0.045 nA | ff_hot |
-| Model output at 870 mV, code 32 | 54 to 66 nA | 60.35 nA | tt |
+| Output change with VIN grounded, test mode | at most 0.5 nA | -0.001 nA | ss_cold |
+| Model against transistors at 870 mV, code 32 | at most 1.5 nA | 0.044 nA | ff_hot |
+| Model against transistors at codes 0, 63 and the trimmed code | at most 1.5 nA | 0.16 nA | ss_cold |
+| Model output at 870 mV, code 32 | 54 to 66 nA | 59.59 nA | tt |
 | Failed checks of the Verilator bench of orcvi_tap | 0 | 0 in 3,282 trials | |
 | Output bits unknown after reset in Icarus | 0 of at least 3 | 0 of 3 | |
 | Setup / hold slack of the routed orcvi_tap, slow corner, 5% derate | at least 0 ns | 68.05 / 0.92 ns | ss_100C_1v60, max RC |
@@ -67,32 +76,35 @@ areas and wire-load estimates. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0
 | Routing violations of orcvi_tap | 0 | 0 | |
 | Derate applied by the timing | at least 5% | 5.0% | |
 
-Rows from the pseudo-resistor string to the VIN-grounded row, and the model's output row, are
-the project's own. The four planted faults are caught: the start-up fault by startup_zero, the
-trim DAC with 48 base units by the model's output row (the model read 50.36 nA and K0 = 48.0),
-the wrapping edge counter by the logic bench (19 failures), and the pseudo-resistor island out of
-its deep n-well by LVS. The transfer after trim at the three corners, from the trim bench's data
+Rows from the pseudo-resistor string to the VIN-grounded row, the gate-drive, loop-gain and kick
+rows, the model's code and output rows and the two DAC mismatch rows are the project's own. The
+four planted faults are caught: the start-up fault by startup_zero, the trim DAC with 48 base
+units by the model's output row, the wrapping edge counter by the logic bench, and the
+pseudo-resistor island out of its deep n-well by LVS. Every gate drive of the pseudo-resistor
+oscillated before its compensation was added, at -22.4 degrees of margin at tt, while every
+other row passed; the design notes give the cause, the fix and a table of every loop of the
+macro with its probe. The transfer after trim at the three corners, from the trim bench's data
 of that run (`python3 tools/plot_transfer.py RUN`, where RUN is the run's folder,
 build/signoff/orcvi):
 
 ![Transfer after trim](doc/transfer.png)
 
 The drawn V-to-I core, `signoff run signoff/orcvi_vi.toml` in the same `.ci/run` (SIGNOFF OPEN):
-its three leaves pass DRC in KLayout's deck and Magic's rules and match in LVS; the V-to-I bench
-reads 0.152 nA of nonlinearity at most (ss_cold, 0 C) against 1 nA, and the layout fault is
-caught by LVS. The
-bench's bias and trim DAC have no layout, so that row stays on the pending list. Areas: OTA2
-5,766 um2, pseudo-resistor 75,138 um2, mirror 650 um2. The picture is rendered from `make
-layout` by `layout/render.py`:
+its three leaves pass DRC in KLayout's deck and Magic's rules and match in LVS, each within its
+area goal; the V-to-I bench reads 0.143 nA of nonlinearity at most (ss_cold, 0 C) against 1 nA,
+and the layout fault is caught by LVS. The bench's bias and trim DAC have no layout, so that row
+stays on the pending list. Areas: OTA2 3,601 um2 (goal 4,000), pseudo-resistor 27,773 um2 (goal
+30,000, 75,138 as first drawn), mirror 650 um2. The picture is rendered from `make layout` by
+`layout/render.py`:
 
 ![orcvi_vi layout](doc/orcvi_vi_layout.png)
 
 The datasheet (doc/datasheet.md) gives the pins, the integration requirements, the
 characteristics and the tester procedure. The records of the long sweeps are in doc/records/:
-every trim code at three corners, the model against the transistors over the input, temperature,
-supply and trim code at tt, and the trim yield of 1,000 model dies. Rows that are not met yet are listed in
-`signoff/pending` with their reasons. The document Crossings of the ranges
-gives each block's shortest bench at the crossings of supply, temperature and passives.
+every trim code at three corners, the model against the transistors over the input,
+temperature, supply and trim code at tt, and the trim yield of 1,000 model dies. Rows that are
+not met yet are listed in `signoff/pending` with their reasons. The document Crossings of the
+ranges gives each block's shortest bench at the crossings of supply, temperature and passives.
 
 ## Pins
 

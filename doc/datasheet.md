@@ -77,50 +77,57 @@ that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 8423ee4
+Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit df47c73
 on 2026-12-25 (SIGNOFF PASS), except where the row names another run. OTA2, the pseudo-resistor and the mirror
-ran from their extracted layouts (capacitance only), the other leaves from their schematics with
-junction areas and wire-load estimates. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
-0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors).
-"After trim" means the tester's trim at 27 C and 1.80 V, then the figure at the row's temperature
-and supply.
+ran from their extracted layouts (capacitance only) with the pseudo-resistor's island junctions,
+the other leaves from their schematics with junction areas and wire-load estimates. The corners
+are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff,
+1.98 V, 70 C, low resistors and capacitors). "After trim" means the tester's trim at 27 C and
+1.80 V, then the figure at the row's temperature and supply.
 
 | Parameter | Limit | Typical (tt) | Worst | Worst at |
 |---|---|---|---|---|
-| Output at 870 mV, code 32, before trim | 54 to 66 nA | 60.35 nA | 60.35 nA | tt |
-| Output at 870 mV after trim | 54 to 66 nA | 60.35 nA | 59.88 nA | ss_cold |
-| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | 0.36% | 0.90% | ss_cold, 0 C, 1.98 V |
-| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.08% | ss_cold |
-| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | | 0.21% | ff_hot |
-| Nonlinearity against the best-fit line, 820 to 920 mV | 1 nA | 0.034 nA | 0.12 nA | ss_cold |
-| Output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | 0.034 nA | 0.11 nA | ff_hot |
-| Trim codes left at either end | 4 | 31 | 19 | ff_hot |
-| Trim codes left, every one of 10 mismatch samples | 4 | | 11 | ss_cold |
-| Largest resistance step between neighbouring codes | 3% | 1.56% | 1.56% | ff_hot |
-| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.81 mV | | tt |
-| Supply current | 30 uA | 10.4 uA | | tt |
+| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.59 nA | 59.59 nA | tt |
+| Output at 870 mV after trim | 54 to 66 nA | | 60.21 nA | ss_cold |
+| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | | 0.43% | tt, 0 C, 1.98 V |
+| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.54% | ff_hot |
+| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | | 0.20% | ff_hot |
+| Nonlinearity against the best-fit line, 820 to 920 mV | 1 nA | | 0.11 nA | ss_cold |
+| Output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | | 0.11 nA | ff_hot |
+| Trim codes left at either end | 4 | | 18 | ss_cold |
+| Trim codes left, every one of 10 mismatch samples | 4 | | 12 | ss_cold |
+| Largest resistance step between neighbouring codes | 3% | | 1.56% | ff_hot |
+| Largest DAC step, every one of 20 mismatch samples | 3% | | 1.77% | ss_cold |
+| DAC monotonic, every one of 20 mismatch samples | every sample | | every sample | tt and ss_cold |
+| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.96 mV | | tt |
+| Supply current | 30 uA | 10.5 uA | | tt |
 | Phase margin, subtractor loop | 55 deg | | 63.4 deg | ff_hot |
-| Phase margin, V-to-I loop | 55 deg | | 66.9 deg | ff_hot |
-| Phase margin, reference buffer loop | 55 deg | | 64.1 deg | ff_hot |
-| Phase margin, pseudo-resistor servo loop | 55 deg | | 64.1 deg | ss_cold |
+| Phase margin, V-to-I loop | 55 deg | | 65.3 deg | ss_cold |
+| Phase margin, reference buffer loop | 55 deg | | 61.9 deg | ff_hot |
+| Phase margin, pseudo-resistor servo loop | 55 deg | | 66.2 deg | ss_cold |
 | Phase margin, CTAT follower loop of the bias | 55 deg | | 66.1 deg | ff_hot |
-| Settling after a 10 us or 1 ms supply ramp | 1000 us | 107 and 387 us | 504 us | ss_cold, 10 us ramp |
-| Settling from a zero-current bias state | 1000 us | 239 us | 391 us | ss_cold |
-| Test mode against normal mode, same input | 0.5 nA | 0 nA | 0 nA | every corner |
+| Phase margin, worst pseudo-resistor gate drive | 55 deg | | 70.6 deg | ss_cold |
+| Peak loop gain, bias core / start-up / core cascode | -6 dB | | -9.0 / -90.6 / -33.0 dB | ss_cold, ff_hot, ss_cold |
+| IOUT ripple 5 us after seven 2 nA, 20 ns kicks | 0.05 nA | | 0.0021 nA | tt |
+| Settling after a 10 us or 1 ms supply ramp | 1000 us | | 498 us | ss_cold, 10 us ramp |
+| Settling from a zero-current bias state | 1000 us | | 343 us | ss_cold |
+| Test mode against normal mode, same input | 0.5 nA | 0 nA | 0.00001 nA | ss_cold |
 | Same at 920 mV, mean ± 3 sigma of 20 mismatch samples | 0.5 nA | -0.18 to 0.15 nA | | tt |
-| Output change with VFORCE grounded, normal mode | 0.5 nA | -0.0002 nA | -0.0006 nA | ss_cold |
-| Output change with VIN grounded, test mode | 0.5 nA | -0.0003 nA | -0.001 nA | ss_cold |
-| Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0004 nA | 0.045 nA | ff_hot |
-| Model against transistors, 820 to 920 mV, 0 to 70 C, supply, codes 0, 32 and 63 | 1.5 nA | | 0.40 nA | tt, code 0, 0 C, 1.80 V |
+| Output change with VFORCE grounded, normal mode | 0.5 nA | | -0.0005 nA | ss_cold |
+| Output change with VIN grounded, test mode | 0.5 nA | | -0.001 nA | ss_cold |
+| Model against transistors at 870 mV, code 32 | 1.5 nA | | 0.044 nA | ff_hot |
+| Model against transistors at 870 mV, codes 0 and 63 and the trimmed code | 1.5 nA | | 0.16 nA | ss_cold |
+| Model against transistors, 820 to 920 mV, 0 to 70 C, supply, codes 0, 32, 33 (trimmed) and 63 | 1.5 nA | | 0.34 nA | tt, code 0, 0 C, 1.80 V |
 | Trim yield of 1,000 model dies, 5% after trim | | 100% | 100% | every corner |
 
-The first model row is the model bench of the same run. The second comes from the model coverage
-record (`make model-coverage`, model parameters from tt) and the third from the trim yield record
-(`make trim-yield`, on the model parameters and the mismatch spread of the same run), both in
-doc/records/. The untrimmed output at ss_cold and ff_hot (53.8 and 69.4 nA at code 32, from the
-model bench's transistor run) lies outside 54 to 66 nA before trim, which is what the trim is
-for. The test-access logic closes timing with 68.05 and 0.92 ns of setup and hold slack at the
-slow corner and 69.34 and 0.28 ns at the fast corner, with a 5% derate and no routing violation.
+The first two model rows are the model bench of the same run. The third comes from the model
+coverage record (`make model-coverage`, model parameters from tt) and the fourth from the trim
+yield record (`make trim-yield`, on the model parameters and the mismatch spread of the same
+run), both in doc/records/. The untrimmed output at ss_cold and ff_hot (53.1 and 68.5 nA at
+code 32, from the model bench's transistor run) lies outside 54 to 66 nA before trim, which is
+what the trim is for; the tester's trim gives codes 45 and 20 there, and 33 at tt. The test-access logic closes timing with 68.05
+and 0.92 ns of setup and hold slack at the slow corner and 69.34 and 0.28 ns at the fast corner,
+with a 5% derate and no routing violation.
 
 ## Curves
 
@@ -209,7 +216,7 @@ trim, whose simulated worst case is 1.08% over the mismatch samples.
   The KLU solver used for every run breaks .noise.
 - Only the V-to-I core (OTA2, pseudo-resistor, mirror) is drawn. The bias, trim DAC, reference
   buffer, OTA1, follower, resistor network and mux ran from their schematics with wire-load
-  estimates, and the V-to-I bench of the drawn core (0.152 nA of nonlinearity against 1 nA) stays
+  estimates, and the V-to-I bench of the drawn core (0.143 nA of nonlinearity against 1 nA) stays
   open because its bias and DAC have no layout.
 - The p-well to deep n-well junctions of the pseudo-resistor's islands are not in its extracted
   netlist, because Magic's extraction holds none and LVS refuses an undrawn one. They are the
