@@ -19,8 +19,8 @@ RS0 0 s0 50
 XDUT vdd 0 vin vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
 
 * KICKS
-* One a node, 10 us apart, into a main gate drive's high node, a main-string gate, node A,
-* VSUB, VREFI, ICTRL and the bias core's PMOS gate line.
+* One a node, 10 us apart: the follower drain of the main drive at NA1, a main-string gate,
+* node A, VSUB, VREFI, ICTRL and the bias core's PMOS gate line.
 IKDRIVE 0 xdut.xvi.xpr.da1 pulse(0 2n 5u 1n 1n 20n 1)
 IKGATE 0 xdut.xvi.xpr.ga2 pulse(0 2n 15u 1n 1n 20n 1)
 IKNODEA 0 xdut.xvi.nodea pulse(0 2n 25u 1n 1n 20n 1)
