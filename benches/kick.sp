@@ -37,10 +37,54 @@ set num_threads=1
 * would damp without showing.
 tran 1n 80u 0 5n
 
+* EACH KICK LANDED
+* A kick into a node name that the netlist lacks charges a node of its own (110 mV in a trial
+* with a misspelt gate) and leaves the circuit still, so each kicked node must rise within 1 us
+* of its pulse by more than 1 uV and less than 10 mV. The real nodes rise by 0.01 to 0.1 mV at tt.
+let kick_rise_least_mv = 1e9
+let kick_rise_most_mv = 0
+meas tran before_drive find v(xdut.xvi.xpr.da1) at=5u
+meas tran peak_drive max v(xdut.xvi.xpr.da1) from=5u to=6u
+let rise = (peak_drive - before_drive) * 1000
+let kick_rise_least_mv = (rise lt kick_rise_least_mv) * rise + (rise ge kick_rise_least_mv) * kick_rise_least_mv
+let kick_rise_most_mv = (rise gt kick_rise_most_mv) * rise + (rise le kick_rise_most_mv) * kick_rise_most_mv
+meas tran before_gate find v(xdut.xvi.xpr.ga2) at=15u
+meas tran peak_gate max v(xdut.xvi.xpr.ga2) from=15u to=16u
+let rise = (peak_gate - before_gate) * 1000
+let kick_rise_least_mv = (rise lt kick_rise_least_mv) * rise + (rise ge kick_rise_least_mv) * kick_rise_least_mv
+let kick_rise_most_mv = (rise gt kick_rise_most_mv) * rise + (rise le kick_rise_most_mv) * kick_rise_most_mv
+meas tran before_nodea find v(xdut.xvi.nodea) at=25u
+meas tran peak_nodea max v(xdut.xvi.nodea) from=25u to=26u
+let rise = (peak_nodea - before_nodea) * 1000
+let kick_rise_least_mv = (rise lt kick_rise_least_mv) * rise + (rise ge kick_rise_least_mv) * kick_rise_least_mv
+let kick_rise_most_mv = (rise gt kick_rise_most_mv) * rise + (rise le kick_rise_most_mv) * kick_rise_most_mv
+meas tran before_vsub find v(xdut.vsub) at=35u
+meas tran peak_vsub max v(xdut.vsub) from=35u to=36u
+let rise = (peak_vsub - before_vsub) * 1000
+let kick_rise_least_mv = (rise lt kick_rise_least_mv) * rise + (rise ge kick_rise_least_mv) * kick_rise_least_mv
+let kick_rise_most_mv = (rise gt kick_rise_most_mv) * rise + (rise le kick_rise_most_mv) * kick_rise_most_mv
+meas tran before_vrefi find v(xdut.vrefi) at=45u
+meas tran peak_vrefi max v(xdut.vrefi) from=45u to=46u
+let rise = (peak_vrefi - before_vrefi) * 1000
+let kick_rise_least_mv = (rise lt kick_rise_least_mv) * rise + (rise ge kick_rise_least_mv) * kick_rise_least_mv
+let kick_rise_most_mv = (rise gt kick_rise_most_mv) * rise + (rise le kick_rise_most_mv) * kick_rise_most_mv
+meas tran before_ictrl find v(xdut.ictrl) at=55u
+meas tran peak_ictrl max v(xdut.ictrl) from=55u to=56u
+let rise = (peak_ictrl - before_ictrl) * 1000
+let kick_rise_least_mv = (rise lt kick_rise_least_mv) * rise + (rise ge kick_rise_least_mv) * kick_rise_least_mv
+let kick_rise_most_mv = (rise gt kick_rise_most_mv) * rise + (rise le kick_rise_most_mv) * kick_rise_most_mv
+meas tran before_bias find v(xdut.xbias.pg) at=65u
+meas tran peak_bias max v(xdut.xbias.pg) from=65u to=66u
+let rise = (peak_bias - before_bias) * 1000
+let kick_rise_least_mv = (rise lt kick_rise_least_mv) * rise + (rise ge kick_rise_least_mv) * kick_rise_least_mv
+let kick_rise_most_mv = (rise gt kick_rise_most_mv) * rise + (rise le kick_rise_most_mv) * kick_rise_most_mv
+let kicks_landed = (kick_rise_least_mv gt 0.001) * (kick_rise_most_mv lt 10)
+print kick_rise_least_mv kick_rise_most_mv kicks_landed
+
 * RIPPLE OVER THE LAST 5 US
+* A dead chain would read no ripple, so the figures need the output to be live.
 meas tran iout_top max i(VLOAD) from=75u to=80u
 meas tran iout_bottom min i(VLOAD) from=75u to=80u
-let iout_ripple_na = (iout_top - iout_bottom) * 1e9
 let drive_ripple_mv = 0
 foreach drive da0 da1 da2 da3 dr0 dr1 dr2 dr3
   meas tran top_{$drive} max v(xdut.xvi.xpr.{$drive}) from=75u to=80u
@@ -48,7 +92,12 @@ foreach drive da0 da1 da2 da3 dr0 dr1 dr2 dr3
   let swing = (top_{$drive} - bottom_{$drive}) * 1000
   let drive_ripple_mv = (swing gt drive_ripple_mv) * swing + (swing le drive_ripple_mv) * drive_ripple_mv
 end
-print iout_ripple_na drive_ripple_mv
+if iout_bottom gt 5e-9
+  let iout_ripple_na = (iout_top - iout_bottom) * 1e9
+  print iout_ripple_na drive_ripple_mv
+else
+  echo the output is under 5 nA after the kicks, so the chain is not converting
+end
 
 * LARGEST EXCURSION AFTER ANY KICK
 meas tran iout_peak max i(VLOAD) from=4u to=80u

@@ -206,6 +206,26 @@ sits at the shunt's VGS, 0.65 to 0.68 V over the three corners in the kick bench
 benches on 2026-12-25). The V-to-I and servo margins, read again with the drives stable and the
 junctions in, are in the table of loops below.
 
+OTA2's load dummies
+-------------------
+
+When OTA2 was redrawn at 3,601 um2 with L=20 dummies at both ends of each load row, the dummies
+first had their gates tied to their drains, as the old end dummies had, and the V-to-I margin
+at tt fell from 67.3 to 65.6 degrees on the extracted cell. The extra gate area sits on X and Y.
+The dummies are now held off with their gates on VDD, which brought the margin back to 67.2
+degrees (``signoff sim`` of the stability bench at tt). LVS then keeps them as devices, so they
+are in the schematic as XMD1 to XMD4.
+
+Kicks that could miss
+---------------------
+
+The kick bench names the nodes it kicks inside the macro. A misspelt name makes a node of its
+own, and in a trial with the main-string gate's name misspelt that node rose by 110 mV while the
+circuit stayed still. The bench now reads how far each kicked node rises within 1 us of its
+kick and prints kicks_landed only when every rise lies between 1 uV and 10 mV (the real nodes
+rise by 0.01 to 0.11 mV at the three corners), and it gives the ripple figures only while the
+output stays above 5 nA, so a dead chain reads no ripple of zero.
+
 Figures far below their unit
 ----------------------------
 
