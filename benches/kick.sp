@@ -39,7 +39,7 @@ tran 1n 80u 0 5n
 
 * EACH KICK LANDED
 * A kick into a node name that the netlist lacks charges a node of its own (110 mV in a trial
-* with a misspelt gate) and leaves the circuit still, so each kicked node must rise within 1 us
+* with a misspelt gate) and misses the circuit, so each kicked node must rise within 1 us
 * of its pulse by more than 1 uV and less than 10 mV. The real nodes rise by 0.01 to 0.1 mV at tt.
 let kick_rise_least_mv = 1e9
 let kick_rise_most_mv = 0

@@ -220,11 +220,11 @@ Kicks that could miss
 ---------------------
 
 The kick bench names the nodes it kicks inside the macro. A misspelt name makes a node of its
-own, and in a trial with the main-string gate's name misspelt that node rose by 110 mV while the
-circuit stayed still. The bench now reads how far each kicked node rises within 1 us of its
+own, and in a trial with the main-string gate's name misspelt that node rose by 110 mV, which no
+node of the macro does. The bench now reads how far each kicked node rises within 1 us of its
 kick and prints kicks_landed only when every rise lies between 1 uV and 10 mV (the real nodes
 rise by 0.01 to 0.11 mV at the three corners), and it gives the ripple figures only while the
-output stays above 5 nA, so a dead chain reads no ripple of zero.
+output stays above 5 nA, so a dead chain gives no ripple figure rather than a zero.
 
 Figures far below their unit
 ----------------------------
