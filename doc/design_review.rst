@@ -232,8 +232,8 @@ run and a transient of their own on the pseudo-resistor with its bias and trim D
        whole chain with 5 ns steps; every island's p-well a pin of the cell, with the kit's
        junction in orcvi_vi.
      - Stability bench (rows ``phase_margin_drive``, ``loop_gain_bias_core``,
-       ``loop_gain_startup``, ``loop_gain_cascode``), kick bench, and the table of loops in the
-       design notes. State: met: every loop of the macro is opened (design notes, Loops of the macro); with the drives stable and the junctions in, the servo has 66.2 and the V-to-I loop 65.3 degrees at worst, and the bias core's loop peaks at -9.0 dB, the start-up loop at -90.6 dB and the cascode loop at -33.0 dB (``.ci/run`` on a clean clone of commit df47c73, three drawn leaves extracted).
+       ``loop_gain_startup``, ``loop_gain_cascode``), kick bench (rows ``kick_landed``, ``kick_ripple``, ``kick_drive_swing``), and the table of
+       loops in the design notes. State: met: every loop of the macro is opened (design notes, Loops of the macro); with the drives stable and the junctions in, the servo has 66.2 and the V-to-I loop 65.3 degrees at worst, and the bias core's loop peaks at -9.0 dB, the start-up loop at -90.6 dB and the cascode loop at -33.0 dB (``.ci/run`` on a clean clone of commit df47c73, three drawn leaves extracted).
    * - DR22
      - row checks the fit point only
      - The model was compared with the transistors at code 32 alone, so the trim law on which

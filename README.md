@@ -27,7 +27,10 @@ IOUT.
 
 Figures from `.ci/run` on a clean clone of commit df47c73 on 2026-12-25, whose run of
 signoff/orcvi.toml ended SIGNOFF PASS and whose run of signoff/orcvi_vi.toml ended SIGNOFF OPEN
-(one row pending, below). OTA2, the pseudo-resistor and the mirror ran from their extracted
+(one row pending, below). A later clean-clone `.ci/run` of commit d10b22f, which adds a guard to
+the kick bench, gave the same verdicts in 15 minutes and the same value for every row of the
+chain's configuration (compared in full), with the new row kick_landed (every kick reached its
+node) at 1 at every corner. OTA2, the pseudo-resistor and the mirror ran from their extracted
 layouts (capacitance only), with the pseudo-resistor's island junctions held in orcvi_vi; the
 other leaves ran from their schematics, which carry junction areas and wire-load estimates.
 Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with the
@@ -51,6 +54,7 @@ temperature and supply points that each row names.
 | Phase margin of the CTAT follower loop in the bias core | at least 55 deg | 66.1 deg | ff_hot |
 | Phase margin of the worst pseudo-resistor gate drive | at least 55 deg | 70.6 deg | ss_cold |
 | Peak loop gain of the bias core / start-up / core cascode | at most -6 dB | -9.0 / -90.6 / -33.0 dB | ss_cold, ff_hot, ss_cold |
+| Every kicked node rose by 1 uV to 10 mV (run of d10b22f) | 1 | 1 | every corner |
 | IOUT ripple 5 us after seven 2 nA, 20 ns kicks | at most 0.05 nA | 0.0021 nA | tt |
 | Swing of the worst gate drive after the kicks | at most 1 mV | 0.0005 mV | ss_cold |
 | Settling after a 10 us or 1 ms supply ramp | at most 1000 us | 498 us | ss_cold, 10 us ramp |

@@ -109,6 +109,7 @@ are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) 
 | Phase margin, worst pseudo-resistor gate drive | 55 deg | | 70.6 deg | ss_cold |
 | Peak loop gain, bias core / start-up / core cascode | -6 dB | | -9.0 / -90.6 / -33.0 dB | ss_cold, ff_hot, ss_cold |
 | IOUT ripple 5 us after seven 2 nA, 20 ns kicks | 0.05 nA | | 0.0021 nA | tt |
+| Every kicked node rose by 1 uV to 10 mV (`.ci/run` of commit d10b22f, same figures otherwise) | 1 | | 1 | every corner |
 | Settling after a 10 us or 1 ms supply ramp | 1000 us | | 498 us | ss_cold, 10 us ramp |
 | Settling from a zero-current bias state | 1000 us | | 343 us | ss_cold |
 | Test mode against normal mode, same input | 0.5 nA | 0 nA | 0.00001 nA | ss_cold |
