@@ -67,16 +67,19 @@ def deck(header, netlist):
 VDD vdd 0 {{vdd}}
 VSENSE sense 0 {MIDDLE}
 RSENSE sense vin 1k
+VSENSE2 sense2 0 0.82
+RSENSE2 sense2 vin2 1k
 VFORCES forcesrc 0 {MIDDLE}
 RFORCES forcesrc vforce 1k
 
 * TRIM CODE AND NORMAL MODE
 {sources}
 RTM 0 tm 50
+RCH 0 ch 50
 RS1 0 s1 50
 RS0 0 s0 50
 
-XDUT vdd 0 vin vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
+XDUT vdd 0 vin vin2 ch vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
 
 .control
 set num_threads=1

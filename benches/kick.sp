@@ -8,15 +8,18 @@ orcvi output ripple after 2 nA, 20 ns current kicks into the loops' nodes at 870
 VDD vdd 0 {vdd}
 VSENSE sense 0 0.87
 RSENSE sense vin 1k
+VSENSE2 sense2 0 0.82
+RSENSE2 sense2 vin2 1k
 VFORCES forcesrc 0 0.87
 RFORCES forcesrc vforce 1k
 
 * NORMAL MODE
 RTM 0 tm 50
+RCH 0 ch 50
 RS1 0 s1 50
 RS0 0 s0 50
 
-XDUT vdd 0 vin vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
+XDUT vdd 0 vin vin2 ch vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
 
 * KICKS
 * One a node, 10 us apart: the follower drain of the main drive at NA1, a main-string gate,

@@ -97,9 +97,16 @@ def transfer_figures(vin, iout, reference=0.810, middle=0.870, low=0.820):
 
 
 def transfer_files(folder):
-    """Transfer figures, and the output's shift at 870 mV with VFORCE grounded."""
+    """Transfer figures of both channels, the second's named ch2_, the output with VIN2
+    selected less that with VIN selected, both at 920 mV, and the output's shift at 870 mV with
+    VFORCE grounded."""
     columns = read_table(os.path.join(folder, "transfer.dat"))
-    figures = transfer_figures(column(columns, "v-sweep"), column(columns, "iout"))
+    vin, iout = column(columns, "v-sweep"), column(columns, "iout")
+    figures = transfer_figures(vin, iout)
+    second = read_table(os.path.join(folder, "transfer2.dat"))
+    vin2, iout2 = column(second, "v-sweep"), column(second, "iout")
+    figures.update({"ch2_" + name: value for name, value in transfer_figures(vin2, iout2).items()})
+    figures["channel_delta_na"] = (value_at(vin2, iout2, 0.920) - value_at(vin, iout, 0.920)) * 1e9
     grounded = read_table(os.path.join(folder, "transfer_grounded.dat"))
     middle = value_at(column(grounded, "v-sweep"), column(grounded, "iout"), 0.870) * 1e9
     figures["grounded_iout_mid_na"] = middle
@@ -234,10 +241,11 @@ def phase_margin(frequency, gains):
     raise MeasureError("the loop gain never falls through 1 within the sweep")
 
 
-# Each loop with the modes that load it: normal, and test mode with ATEST on VSUB, VREFI or the
-# bias monitor. The CTAT loop inside the bias core is run with the monitor loading it.
+# Each loop with the modes that load it: normal on either channel, and test mode with ATEST on
+# VSUB, VREFI or the bias monitor. The CTAT loop inside the bias core is run with the monitor
+# loading it.
 LOOPS = {
-    "sub": ("pm_sub_deg", ("normal", "vsub", "mon")),
+    "sub": ("pm_sub_deg", ("normal", "ch2", "vsub", "mon")),
     "vi": ("pm_vi_deg", ("normal", "vsub")),
     "ref": ("pm_ref_deg", ("normal", "vsub", "vrefi")),
     "servo": ("pm_servo_deg", ("normal", "vsub")),

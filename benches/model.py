@@ -190,6 +190,8 @@ VXREF vxref 0 0.709
 * PINS
 VSENSE sense 0 {MIDDLE}
 RSENSE sense vin 1k
+VSENSE2 sense2 0 {MIDDLE}
+RSENSE2 sense2 vin2 1k
 VFORCES forcesrc 0 {MIDDLE}
 RFORCES forcesrc vforce 1k
 VREFS refsrc 0 {VREF}
@@ -199,13 +201,14 @@ CATEST atest 0 100p
 RATEST atest 0 1G
 VMODE modesrc 0 0
 RMODE modesrc tm 50
+RCH 0 ch 50
 RS1 0 s1 50
 RS0 0 s0 50
 
 * SUBTRACTOR
 XREF vdd 0 vref810 iref vrefi vrefi orcvi_refbuf
-XNET 0 vin vforce vref810 vrefi vsub divin divforce ninv orcvi_rnet
-XMUX vdd 0 divin divforce otain vsub vrefi vmon atest tm s1 s0 orcvi_mux
+XNET 0 vin vforce vin2 vref810 vrefi vsub divin divforce divin2 ninv orcvi_rnet
+XMUX vdd 0 divin divforce divin2 otain vsub vrefi vmon atest tm ch s1 s0 orcvi_mux
 XOTA1 vdd 0 otain ninv sfin iota1 orcvi_ota1
 XSF vdd 0 sfin vsub isf orcvi_sf"""
 

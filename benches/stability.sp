@@ -17,6 +17,8 @@ orcvi loop gain of the subtractor, V-to-I, reference and servo loops by double i
 VDD vdd 0 {vdd}
 VSENSE sense 0 0.87
 RSENSE sense vin 1k
+VSENSE2 sense2 0 0.82
+RSENSE2 sense2 vin2 1k
 VFORCES forcesrc 0 0.87
 RFORCES forcesrc vforce 1k
 
@@ -27,6 +29,8 @@ VS1 s1src 0 0
 RS1 s1src s1 50
 VS0 s0src 0 0
 RS0 s0src s0 50
+VCH chsrc 0 0
+RCH chsrc ch 50
 
 * MACRO, WIRED AS IN ORCVI.SPICE WITH A PROBE IN EACH LOOP
 * Each probe is a zero-volt source from the driving side (x) to the driven side (y) and a
@@ -40,8 +44,8 @@ RS0 s0src s0 50
 XBIAS vdd 0 iota1 iota2 isf iref ipr imir idac ivx vmon ctat_x ctat_y core_x core_y start_x start_y casc_x casc_y orcvi_bias
 XDAC vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
 XREF vdd 0 vref810 iref ref_x ref_y orcvi_refbuf
-XNET 0 vin vforce vref810 ref_x vsub divin divforce ninv orcvi_rnet
-XMUX vdd 0 divin divforce otain vsub ref_x vmon atest tm s1 s0 orcvi_mux
+XNET 0 vin vforce vin2 vref810 ref_x vsub divin divforce divin2 ninv orcvi_rnet
+XMUX vdd 0 divin divforce divin2 otain vsub ref_x vmon atest tm ch s1 s0 orcvi_mux
 XOTA1 vdd 0 otain ninv sub_x iota1 orcvi_ota1
 XSF vdd 0 sub_y vsub isf orcvi_sf
 XOTA2 vdd 0 nodea vsub vi_x iota2 orcvi_ota2
@@ -104,17 +108,23 @@ let supply = v(vdd)
 set high = $&supply
 
 * LOOP GAINS
-* Normal mode from VIN, then test mode from VFORCE with ATEST on VSUB, on VREFI and on the bias
-* monitor. The tester's 100 pF on ATEST loads the selected node through its gate, so each
-* selection probes the loops that it loads.
-foreach selection 0 1 2 3
+* Normal mode from VIN and from VIN2, then test mode from VFORCE with ATEST on VSUB, on VREFI
+* and on the bias monitor. The tester's 100 pF on ATEST loads the selected node through its
+* gate, so each selection probes the loops that it loads.
+foreach selection 0 4 1 2 3
   if $selection = 0
     set mode = normal
     set loops = ( sub vi ref servo ctat core start casc da0 da1 da2 da3 dr0 dr1 dr2 dr3 )
   end
+  if $selection = 4
+    set mode = ch2
+    set loops = ( sub )
+    alter VCH dc=$high
+  end
   if $selection = 1
     set mode = vsub
     set loops = ( sub vi ref servo )
+    alter VCH dc=0
     alter VTM dc=$high
     alter VS1 dc=0
     alter VS0 dc=$high
@@ -135,7 +145,12 @@ foreach selection 0 1 2 3
     let volts = $point / 1000
     if $selection = 0
       alter VSENSE dc=$&volts
-    else
+    end
+    if $selection = 4
+      alter VSENSE2 dc=$&volts
+      alter VSENSE dc=0.87
+    end
+    if $selection > 0 and $selection < 4
       alter VFORCES dc=$&volts
       if $point = 870
         alter VSENSE dc=0.82

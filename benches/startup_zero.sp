@@ -8,11 +8,14 @@ orcvi settling from a zero-current bias state at full supply
 VDD vdd 0 {vdd}
 VSENSE sense 0 0.87
 RSENSE sense vin 1k
+VSENSE2 sense2 0 0.82
+RSENSE2 sense2 vin2 1k
 VFORCES forcesrc 0 0.87
 RFORCES forcesrc vforce 1k
 
 * NORMAL MODE
 RTM 0 tm 50
+RCH 0 ch 50
 RS1 0 s1 50
 RS0 0 s0 50
 
@@ -21,7 +24,7 @@ RS0 0 s0 50
 .nodeset v(xdut.ng)=0.6 v(xdut.xbias.pg)={vdd-1.0}
 .ic v(xdut.ng)=0 v(xdut.xbias.pg)={vdd}
 
-XDUT vdd 0 vin vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
+XDUT vdd 0 vin vin2 ch vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
 
 .control
 set num_threads=1

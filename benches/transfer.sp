@@ -1,4 +1,4 @@
-orcvi transfer from VIN to IOUT at trim code 32
+orcvi transfer from VIN and from VIN2 to IOUT at trim code 32
 .include ../spice/orcvi_vi.spice
 .include ../spice/orcvi.spice
 .include pins.spice
@@ -8,15 +8,19 @@ orcvi transfer from VIN to IOUT at trim code 32
 VDD vdd 0 {vdd}
 VSENSE sense 0 0.87
 RSENSE sense vin 1k
+VSENSE2 sense2 0 0.92
+RSENSE2 sense2 vin2 1k
 VFORCES forcesrc 0 0.87
 RFORCES forcesrc vforce 1k
 
 * NORMAL MODE
 RTM 0 tm 50
+VCH chsrc 0 0
+RCH chsrc ch 50
 RS1 0 s1 50
 RS0 0 s0 50
 
-XDUT vdd 0 vin vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
+XDUT vdd 0 vin vin2 ch vref810 vforce iout atest t5 t4 t3 t2 t1 t0 tm s1 s0 orcvi
 
 .control
 set num_threads=1
@@ -37,9 +41,24 @@ let vin_ua = vecmax(-i(VSENSE)) * 1e6
 let vforce_ua = vecmax(-i(VFORCES)) * 1e6
 print vref810_ua vin_ua vforce_ua
 
+* CHANNEL 2
+* The unselected input sits at 920 mV in both sweeps, so their last points are the two channels
+* with both inputs at 920 mV.
+let supply = v(vdd)
+let ch_high = supply[0]
+alter VCH dc=$&ch_high
+alter VSENSE dc=0.92
+dc VSENSE2 0.82 0.92 0.01
+let iout = i(VLOAD)
+wrdata transfer2.dat iout
+let vin2_ua = vecmax(-i(VSENSE2)) * 1e6
+print vin2_ua
+alter VCH dc=0
+alter VSENSE2 dc=0.92
+
 * VFORCE GROUNDED
 * No tester drives VFORCE in the product, so the pin may be grounded. Its divider then draws
-* 0.7 uA out of VREFI, which the reference buffer must source.
+* 0.6 uA out of VREFI, which the reference buffer must source.
 * Only the 870 mV point is read, and each point here steps gmin, so the sweep is coarse.
 alter VFORCES dc=0
 dc VSENSE 0.82 0.92 0.05
