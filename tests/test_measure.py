@@ -342,20 +342,48 @@ def test_command_fails_without_data(tmp_path, monkeypatch, capsys):
     assert measure.main(["measure.py", "nothing"]) == 2
 
 
+def write_transfer(folder, second_offset=0.8115, second_gain=1e-6):
+    write_table(str(folder / "transfer.dat"), {"v-sweep": VIN, "iout": [1e-6 * (v - 0.81) for v in VIN]})
+    second = [0.82 + 0.01 * step for step in range(11)]
+    write_table(str(folder / "transfer2.dat"),
+                {"v-sweep": second, "iout": [second_gain * (v - second_offset) for v in second]})
+    write_table(str(folder / "transfer_grounded.dat"), {"v-sweep": VIN, "iout": [1e-6 * (v - 0.8125) for v in VIN]})
+
+
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
-    write_table(str(tmp_path / "transfer.dat"), {"v-sweep": VIN, "iout": [1e-6 * (v - 0.81) for v in VIN]})
-    write_table(str(tmp_path / "transfer_grounded.dat"), {"v-sweep": VIN, "iout": [1e-6 * (v - 0.8125) for v in VIN]})
+    write_transfer(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "transfer"]) == 0
     printed = capsys.readouterr().out
     assert "iout_mid_na = 60\n" in printed
     assert "gain = 1\n" in printed
+    assert "ch2_iout_mid_na = 58.5\n" in printed
+    assert "ch2_offset_mv = 1.5\n" in printed
+    assert "channel_delta_na = -1.5\n" in printed
     assert "grounded_iout_mid_na = 57.5\n" in printed
     assert "grounded_shift_na = -2.5\n" in printed
 
 
+def test_channel_difference_keeps_its_sign(tmp_path, monkeypatch, capsys):
+    # Channel 2 with twice the gain reads 110 nA more at 920 mV, not less.
+    write_transfer(tmp_path, second_offset=0.81, second_gain=2e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "transfer"]) == 0
+    printed = capsys.readouterr().out
+    assert "channel_delta_na = 110\n" in printed
+    assert "ch2_gain = 2\n" in printed
+
+
 def test_command_fails_without_the_grounded_sweep(tmp_path, monkeypatch):
-    write_table(str(tmp_path / "transfer.dat"), {"v-sweep": VIN, "iout": [1e-6 * (v - 0.81) for v in VIN]})
+    write_transfer(tmp_path)
+    (tmp_path / "transfer_grounded.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "transfer"]) == 1
+
+
+def test_command_fails_without_the_second_channel(tmp_path, monkeypatch):
+    write_transfer(tmp_path)
+    (tmp_path / "transfer2.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "transfer"]) == 1
 
