@@ -77,7 +77,8 @@ RFORCES forcesrc vforce 1k
 * TRIM CODE AND MODE
 {code_sources(code)}
 RTM {mode} tm 50
-RCH 0 ch 50
+VCH chsrc 0 0
+RCH chsrc ch 50
 RS1 0 s1 50
 RS0 0 s0 50
 
