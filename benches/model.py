@@ -27,6 +27,7 @@ LOAD_ROOM = 0.45
 ROOM_STEPS = [0.60, 0.55, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25, 0.20, 0.15, 0.10, 0.05]
 HEADROOM_SHARE = 0.9
 LEAST_OUTPUT = 5e-9  # a live chain gives about 60 nA at 870 mV before trim
+SELECTION_TOLERANCE = 5e-9  # a tenth of the 50 nA that a wrong channel moves the output
 
 BIAS_LOADS = """XLOTA1 lota1 lota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLSF lsf lsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -201,7 +202,8 @@ CATEST atest 0 100p
 RATEST atest 0 1G
 VMODE modesrc 0 0
 RMODE modesrc tm 50
-RCH 0 ch 50
+VCH chsrc 0 0
+RCH chsrc ch 50
 RS1 0 s1 50
 RS0 0 s0 50
 
@@ -213,16 +215,44 @@ XOTA1 vdd 0 otain ninv sfin iota1 orcvi_ota1
 XSF vdd 0 sfin vsub isf orcvi_sf"""
 
 
+# Name, TEST_MODE, CH, the selected input's source and the model's gain and offset
+SUBTRACTOR_RUNS = (("m0", 0, 0, "VSENSE", "SubtractGain", "OffsetV"),
+                   ("m1", 1, 0, "VFORCES", "ForceGain", "ForceOffsetV"),
+                   ("ch2", 0, 1, "VSENSE2", "SubtractGain2", "Offset2V"))
+SUBTRACTOR_INPUTS = (LOW, MIDDLE, HIGH)
+
+
+def subtractor_names(run):
+    return [f"d_{run}_{int(round(volts * 1000))}" for volts in SUBTRACTOR_INPUTS]
+
+
 def subtractor_analyses(vdd):
     lines = []
-    for mode, source in ((0, "VSENSE"), (1, "VFORCES")):
-        lines.append(f"alter VMODE dc={vdd if mode else 0}")
-        for volts in (LOW, MIDDLE, HIGH):
-            name = f"m{mode}_{int(round(volts * 1000))}"
-            lines += [f"alter {source} dc={volts}", "op", f"let d_{name} = v(vsub) - v(vrefi)",
-                      f"print d_{name}"]
+    for run, mode, channel, source, _, _ in SUBTRACTOR_RUNS:
+        lines += [f"alter VMODE dc={vdd if mode else 0}", f"alter VCH dc={vdd if channel else 0}"]
+        for volts, name in zip(SUBTRACTOR_INPUTS, subtractor_names(run)):
+            lines.append(f"alter {source} dc={volts}")
+            # VIN sits at the other end of the range, so that VIN passed in place of VIN2 turns
+            # the gain negative and fails the fit.
+            if channel:
+                lines.append(f"alter VSENSE dc={LOW + HIGH - volts:.3f}")
+            lines += ["op", f"let {name} = v(vsub) - v(vrefi)", f"print {name}"]
         lines.append(f"alter {source} dc={MIDDLE}")
+        if channel:
+            lines.append(f"alter VSENSE dc={MIDDLE}")
     return "\n".join(lines)
+
+
+def subtractor_parameters(log):
+    """Gain and offset of each input path, from the subtractor's log."""
+    parameters = {}
+    for run, _, _, _, gain, offset in SUBTRACTOR_RUNS:
+        names = subtractor_names(run)
+        values = read_values(log, names)
+        fit = subtract_fit(list(SUBTRACTOR_INPUTS), [values[name] for name in names])
+        parameters[gain] = fit["gain"]
+        parameters[offset] = fit["offset_v"]
+    return parameters
 
 
 STAGE_CIRCUIT = f"""* SUPPLY AND BIAS
@@ -303,9 +333,14 @@ def trimdac_analyses(vdd):
     return "\n".join(lines)
 
 
-def chain_analyses():
-    return (f"alter VSENSE dc={MIDDLE}\nop\nlet iout_chain = i(VLOAD)\nlet node_chain = v(iout)\n"
-            "print iout_chain node_chain")
+def chain_analyses(vdd):
+    # Channel 2 is read with the inputs crossed, so that a channel chosen wrongly moves one of
+    # the two reads by 50 nA.
+    return "\n".join([
+        f"alter VSENSE dc={MIDDLE}", f"alter VSENSE2 dc={LOW}", "op",
+        "let iout_chain = i(VLOAD)", "let node_chain = v(iout)", "print iout_chain node_chain",
+        f"alter VCH dc={vdd}", f"alter VSENSE dc={LOW}", f"alter VSENSE2 dc={MIDDLE}", "op",
+        "let iout_ch2 = i(VLOAD)", "let node_ch2 = v(iout)", "print iout_ch2 node_ch2"])
 
 
 # LOG READING
@@ -333,8 +368,8 @@ def read_values(path, names):
 
 # MODEL RUN
 
-PARAMETERS = ["SubtractGain", "OffsetV", "ForceGain", "ForceOffsetV", "StageOffsetV", "R32Ohm", "RSlopePerK",
-              "RCurvePerK2", "RSupplyPerV", "K0", "MirrorRatio", "MirrorSlopePerV", "HeadroomV"]
+PARAMETERS = ["SubtractGain", "OffsetV", "SubtractGain2", "Offset2V", "ForceGain", "ForceOffsetV", "StageOffsetV",
+              "R32Ohm", "RSlopePerK", "RCurvePerK2", "RSupplyPerV", "K0", "MirrorRatio", "MirrorSlopePerV", "HeadroomV"]
 
 
 def model_bench(parameters, points):
@@ -346,21 +381,22 @@ def model_bench(parameters, points):
         unknown = set(pins) - set(PIN_DEFAULTS)
         if unknown:
             raise measure.MeasureError(f"the model has no pins {sorted(unknown)}")
-        steps.append(f"        vin = {pins['vin']!r}; vforce = {pins['vforce']!r}; vdd = {pins['vdd']!r}; "
-                     f"temp_c = {pins['temp_c']!r}; v_iout = {pins['v_iout']!r};\n"
-                     f"        trim = 6'd{int(pins['trim'])}; test_mode = 1'b{int(pins['test_mode'])};\n"
+        steps.append(f"        vin = {pins['vin']!r}; vin2 = {pins['vin2']!r}; vforce = {pins['vforce']!r}; "
+                     f"vdd = {pins['vdd']!r}; temp_c = {pins['temp_c']!r}; v_iout = {pins['v_iout']!r};\n"
+                     f"        trim = 6'd{int(pins['trim'])}; test_mode = 1'b{int(pins['test_mode'])}; "
+                     f"ch = 1'b{int(pins['ch'])};\n"
                      f"        #1 $display(\"read_{number} = %.9e\", iout);")
     body = "\n".join(steps)
     return f"""module model_bench;
-    real vin, vforce, vdd, temp_c, v_iout, iout;
+    real vin, vin2, vforce, vdd, temp_c, v_iout, iout;
     real vref810 = {VREF};
     logic [5:0] trim;
-    logic test_mode;
+    logic test_mode, ch;
 
     orcvi_model #(
         {overrides}
-    ) dut (.vin(vin), .vforce(vforce), .vref810(vref810), .vdd(vdd), .temp_c(temp_c),
-           .v_iout(v_iout), .trim(trim), .test_mode(test_mode), .iout(iout));
+    ) dut (.vin(vin), .vin2(vin2), .vforce(vforce), .vref810(vref810), .vdd(vdd), .temp_c(temp_c),
+           .v_iout(v_iout), .trim(trim), .test_mode(test_mode), .ch(ch), .iout(iout));
 
     initial begin
 {body}
@@ -370,8 +406,8 @@ endmodule
 """
 
 
-PIN_DEFAULTS = {"vin": MIDDLE, "vforce": MIDDLE, "vdd": NOMINAL_VDD, "temp_c": NOMINAL_TEMP,
-                "v_iout": NOMINAL_VDD - LOAD_ROOM, "trim": 32, "test_mode": 0}
+PIN_DEFAULTS = {"vin": MIDDLE, "vin2": MIDDLE, "vforce": MIDDLE, "vdd": NOMINAL_VDD, "temp_c": NOMINAL_TEMP,
+                "v_iout": NOMINAL_VDD - LOAD_ROOM, "trim": 32, "test_mode": 0, "ch": 0}
 
 
 def run_icarus(folder, name, text, timeout=120):
@@ -420,15 +456,10 @@ def fit_parameters(folder, header_path, netlist, temp, vdd):
     parameters["RCurvePerK2"] = string["curve_per_k2"]
     parameters["RSupplyPerV"] = supply_fit(r["r_vlow"], r["r_vhigh"], r["r_t27"])
 
-    trimbench.simulate("subtractor", block_deck("orcvi model: subtractor in both modes", header, netlist,
-                                                SUBTRACTOR_CIRCUIT, subtractor_analyses(vdd)), folder)
-    inputs = [LOW, MIDDLE, HIGH]
-    for mode, gain, offset in ((0, "SubtractGain", "OffsetV"), (1, "ForceGain", "ForceOffsetV")):
-        names = [f"d_m{mode}_{int(round(v * 1000))}" for v in inputs]
-        d = read_values(os.path.join(folder, "subtractor.log"), names)
-        fit = subtract_fit(inputs, [d[n] for n in names])
-        parameters[gain] = fit["gain"]
-        parameters[offset] = fit["offset_v"]
+    trimbench.simulate("subtractor", block_deck("orcvi model: subtractor in both modes and on both channels",
+                                                header, netlist, SUBTRACTOR_CIRCUIT, subtractor_analyses(vdd)),
+                       folder)
+    parameters.update(subtractor_parameters(os.path.join(folder, "subtractor.log")))
 
     trimbench.simulate("trimdac", block_deck("orcvi model: trim DAC at codes 0 and 63", header, netlist,
                                              TRIMDAC_CIRCUIT, trimdac_analyses(vdd)), folder)
@@ -452,10 +483,13 @@ def fit_parameters(folder, header_path, netlist, temp, vdd):
 
 
 def chain_at_middle(folder, header_path, netlist, temp, vdd):
+    """IOUT and its node at 870 mV and code 32, on channel 1 and on channel 2."""
     header = trimbench.header_text(header_path, temp, vdd)
-    trimbench.simulate("chain", trimbench.deck(header, netlist, 32, False, chain_analyses()), folder)
-    values = read_values(os.path.join(folder, "chain.log"), ["iout_chain", "node_chain"])
+    trimbench.simulate("chain", trimbench.deck(header, netlist, 32, False, chain_analyses(vdd)), folder)
+    values = read_values(os.path.join(folder, "chain.log"), ["iout_chain", "node_chain", "iout_ch2", "node_ch2"])
     check_alive(values["iout_chain"])
+    check_alive(values["iout_ch2"])
+    check_selected(values["iout_chain"], values["iout_ch2"])
     return values
 
 
@@ -464,6 +498,33 @@ def check_alive(iout, least=LEAST_OUTPUT):
     if not iout > least:
         raise measure.MeasureError(f"the chain sources {iout * 1e9:.3g} nA at {MIDDLE * 1000:.0f} mV, "
                                    f"under {least * 1e9:.3g} nA: no working circuit to compare")
+
+
+def check_selected(channel1, channel2, tolerance=SELECTION_TOLERANCE):
+    """Both channels read at 870 mV with the other input at 820 mV must agree, or CH chose wrongly."""
+    if not (math.isfinite(channel1) and math.isfinite(channel2)):
+        raise measure.MeasureError(f"the channels read {channel1:g} A and {channel2:g} A")
+    if abs(channel2 - channel1) > tolerance:
+        raise measure.MeasureError(f"channel 1 sources {channel1 * 1e9:.3f} nA and channel 2 {channel2 * 1e9:.3f} nA "
+                                   f"at {MIDDLE * 1000:.0f} mV, more than {tolerance * 1e9:.3g} nA apart: "
+                                   "CH did not choose the input")
+
+
+# CHANNEL 2 AGAINST THE TRANSISTORS
+
+def point_error(model, chain):
+    """Distance between model and transistors at one point, in nA."""
+    if not (math.isfinite(model) and math.isfinite(chain)):
+        raise measure.MeasureError(f"the model gives {model:g} A and the transistors {chain:g} A")
+    return abs(model - chain) * 1e9
+
+
+def compare_channel2(folder, parameters, temp, vdd, chain):
+    """The model on channel 2 at the chain's point: VIN2 at 870 mV, VIN at 820 mV, code 32."""
+    point = {"vin": LOW, "vin2": MIDDLE, "ch": 1, "temp_c": temp, "vdd": vdd, "v_iout": chain["node_ch2"],
+             "trim": 32}
+    (read,) = model_reads(folder, parameters, [point], name="model_ch2")
+    return {"model": read, "error_na": point_error(read, chain["iout_ch2"])}
 
 
 # CODES AGAINST THE TRANSISTORS
@@ -535,6 +596,7 @@ def main():
             for name in PARAMETERS:
                 handle.write(f"{name} = {parameters[name]!r}\n")
         model = run_model(folder, parameters, temp, vdd, chain["node_chain"])
+        channel2 = compare_channel2(folder, parameters, temp, vdd, chain)
         codes = compare_codes(folder, header_path, netlist, temp, vdd, parameters,
                               {32: (chain["iout_chain"], chain["node_chain"])})
     except (measure.MeasureError, ValueError, subprocess.TimeoutExpired) as error:
@@ -552,6 +614,10 @@ def main():
         "codes_error_na": codes["error_na"],
         "codes_worst_code": codes["worst_code"],
         "trimmed_code": codes["trimmed_code"],
+        "ch2_error_na": channel2["error_na"],
+        "ch2_iout_mid_na": channel2["model"] * 1e9,
+        "ch2_chain_iout_mid_na": chain["iout_ch2"] * 1e9,
+        "ch2_offset_mv": parameters["Offset2V"] * 1e3,
     }
     measure.print_figures(figures)
     return 0

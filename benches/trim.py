@@ -174,26 +174,44 @@ def mismatch_on(path):
         return re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\b", handle.read(), re.I | re.M) is not None
 
 
-def trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply=False, full=True):
+def sweep_analyses(source, stem, vdd, full):
+    """The input sweep of one channel, and at full measurement its load sweep at 920 mV."""
+    if not full:
+        return f"dc {source} 0.82 0.92 0.05\nlet iout = i(VLOAD)\nwrdata {stem}sweep.dat iout\n"
+    return (f"dc {source} 0.82 0.92 0.005\nlet iout = i(VLOAD)\nwrdata {stem}sweep.dat iout\n"
+            f"alter {source} dc=0.92\n"
+            f"dc VLOAD {vdd - 0.6:.4f} {vdd - 0.3:.4f} 0.01\nlet iout = i(VLOAD)\nwrdata {stem}load.dat iout\n"
+            f"alter {source} dc=0.87\n")
+
+
+def channel_figures(folder, stem, full):
+    sweep = measure.read_table(os.path.join(folder, stem + "sweep.dat"))
+    vin, iout = measure.column(sweep, "v-sweep"), measure.column(sweep, "iout")
+    if not full:
+        return measure.trim_gain_figures(vin, iout)
+    load = measure.read_table(os.path.join(folder, stem + "load.dat"))
+    return measure.trim_figures(vin, iout, measure.column(load, "iout"))
+
+
+def second_channel_analyses(vdd, full):
+    """Channel 2 from the same trim, its unselected input at the bottom of the range."""
+    return (f"alter VCH dc={vdd}\nalter VSENSE2 dc=0.87\nalter VSENSE dc=0.82\n"
+            + sweep_analyses("VSENSE2", "ch2_", vdd, full)
+            + "alter VCH dc=0\nalter VSENSE2 dc=0.82\nalter VSENSE dc=0.87\n")
+
+
+def trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply=False, full=True, second=True):
     header = header_text(header_path, temp, vdd)
-    if full:
-        analyses = ("dc VSENSE 0.82 0.92 0.005\nlet iout = i(VLOAD)\nwrdata sweep.dat iout\n"
-                    "alter VSENSE dc=0.92\n"
-                    f"dc VLOAD {vdd - 0.6:.4f} {vdd - 0.3:.4f} 0.01\nlet iout = i(VLOAD)\nwrdata load.dat iout\n"
-                    "alter VSENSE dc=0.87\n")
-    else:
-        analyses = "dc VSENSE 0.82 0.92 0.05\nlet iout = i(VLOAD)\nwrdata sweep.dat iout\n"
+    analyses = sweep_analyses("VSENSE", "", vdd, full)
+    if second:
+        analyses += second_channel_analyses(vdd, full)
     if supply:
         analyses += supply_sweeps() + "\n"
     analyses += (f"alterparam vdd={TRIM_VDD}\nreset\noption temp={TRIM_TEMP:g}\n" + witness_line())
     simulate("trimmed", deck(header, netlist, code, False, analyses), folder)
-    sweep = measure.read_table(os.path.join(folder, "sweep.dat"))
-    vin, iout = measure.column(sweep, "v-sweep"), measure.column(sweep, "iout")
-    if full:
-        load = measure.read_table(os.path.join(folder, "load.dat"))
-        figures = measure.trim_figures(vin, iout, measure.column(load, "iout"))
-    else:
-        figures = measure.trim_gain_figures(vin, iout)
+    figures = channel_figures(folder, "", full)
+    if second:
+        figures.update({"ch2_" + name: value for name, value in channel_figures(folder, "ch2_", full).items()})
     if supply:
         reads = []
         for name in ("supply_low", "supply_high"):
@@ -226,8 +244,10 @@ def main():
     try:
         code, witness_read = tester_code(folder, header_path, netlist)
         supply = abs(temp - TRIM_TEMP) < 1e-9 and abs(vdd - TRIM_VDD) < 1e-9
+        # Channel 2 has no mismatch rows, so sampled dies read channel 1 alone.
         figures, witness_trimmed = trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply,
-                                                    full=full_measurement(header_path, corner, temp, vdd))
+                                                    full=full_measurement(header_path, corner, temp, vdd),
+                                                    second=not mismatch_on(header_path))
         same_draw(witness_read, witness_trimmed)
         figures["witness_read_mv"] = witness_read
         figures["witness_trimmed_mv"] = witness_trimmed

@@ -2,7 +2,9 @@
 module orcvi_model #(
     // SUBTRACTOR, from the subtractor block run
     parameter real SubtractGain   = 1.0,    // (VSUB - VREFI) over (VIN - VREF810)
-    parameter real OffsetV        = 0.0,    // input-referred offset, normal mode
+    parameter real OffsetV        = 0.0,    // input-referred offset, normal mode, CH low
+    parameter real SubtractGain2  = 1.0,    // (VSUB - VREFI) over (VIN2 - VREF810)
+    parameter real Offset2V       = 0.0,    // input-referred offset, normal mode, CH high
     parameter real ForceGain      = 1.0,    // the same through the VFORCE divider
     parameter real ForceOffsetV   = 0.0,    // input-referred offset, test mode
 
@@ -24,6 +26,7 @@ module orcvi_model #(
     parameter real HeadroomV      = 0.2     // VDD - V(IOUT) under which the mirror collapses
 ) (
     input  real        vin,
+    input  real        vin2,
     input  real        vforce,
     input  real        vref810,
     input  real        vdd,
@@ -31,6 +34,7 @@ module orcvi_model #(
     input  real        v_iout,     // voltage of the node that IOUT feeds
     input  logic [5:0] trim,
     input  logic       test_mode,
+    input  logic       ch,         // 1 selects vin2 in normal mode
     output real        iout        // A, out of the pin
 );
 
@@ -42,7 +46,8 @@ module orcvi_model #(
 
     // SELECTED INPUT LESS THE REFERENCE
     assign vsub = test_mode ? ForceGain * (vforce - vref810 + ForceOffsetV)
-                            : SubtractGain * (vin - vref810 + OffsetV);
+                : ch        ? SubtractGain2 * (vin2 - vref810 + Offset2V)
+                :             SubtractGain * (vin - vref810 + OffsetV);
 
     // R(code, T) = R32(T) (K0 + 32) / (K0 + code)
     assign dtemp = temp_c - TempNomC;

@@ -9,7 +9,8 @@ import logic  # noqa: E402
 import logic_reset  # noqa: E402
 
 # LOGIC BENCH SUMMARY
-RUN = """normal mode: IOUT 10.000 nA at 820 mV, 110.000 nA at 920 mV
+RUN = """channel 1: IOUT 10.000, 60.000 and 110.000 nA at 820, 870 and 920 mV
+channel 2: IOUT 10.000, 60.000 and 110.000 nA at 820, 870 and 920 mV
 FAIL 49-edge frame ending in the key, normal mode: test_mode rose without the key, at edge 51
 logic: 4635 cases checked, 3 failed
 failures = 3

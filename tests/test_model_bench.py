@@ -8,9 +8,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import measure  # noqa: E402
 import model as bench  # noqa: E402
 
-NOMINAL = {"SubtractGain": 1.0, "OffsetV": 0.0, "ForceGain": 1.0, "ForceOffsetV": 0.0, "StageOffsetV": 0.0,
-           "R32Ohm": 1.0e6, "RSlopePerK": 0.0, "RCurvePerK2": 0.0, "RSupplyPerV": 0.0, "K0": 64.0,
-           "MirrorRatio": 1.0, "MirrorSlopePerV": 0.0, "HeadroomV": 0.2}
+NOMINAL = {"SubtractGain": 1.0, "OffsetV": 0.0, "SubtractGain2": 1.0, "Offset2V": 0.0, "ForceGain": 1.0,
+           "ForceOffsetV": 0.0, "StageOffsetV": 0.0, "R32Ohm": 1.0e6, "RSlopePerK": 0.0, "RCurvePerK2": 0.0,
+           "RSupplyPerV": 0.0, "K0": 64.0, "MirrorRatio": 1.0, "MirrorSlopePerV": 0.0, "HeadroomV": 0.2}
 
 
 def string(temp):
@@ -78,6 +78,67 @@ def test_subtract_fit_refuses_a_falling_output():
 def test_subtract_fit_refuses_a_single_point():
     with pytest.raises(measure.MeasureError):
         bench.subtract_fit([0.87], [0.06])
+
+
+def subtractor_log(path, paths):
+    """A subtractor log with each path's output at 820, 870 and 920 mV, from its gain and offset."""
+    lines = []
+    for run, (gain, offset) in paths.items():
+        for volts in (0.82, 0.87, 0.92):
+            lines.append(f"d_{run}_{int(round(volts * 1000))} = {gain * (volts - 0.810 + offset):.10e}")
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_subtractor_parameters_give_each_path_its_own_fit(tmp_path):
+    log = subtractor_log(tmp_path / "subtractor.log",
+                         {"m0": (0.998, 0.001), "m1": (0.997, 0.002), "ch2": (0.999, -0.0015)})
+    fit = bench.subtractor_parameters(log)
+    assert fit["SubtractGain"] == pytest.approx(0.998)
+    assert fit["OffsetV"] == pytest.approx(0.001, abs=1e-9)
+    assert fit["ForceGain"] == pytest.approx(0.997)
+    assert fit["ForceOffsetV"] == pytest.approx(0.002, abs=1e-9)
+    assert fit["SubtractGain2"] == pytest.approx(0.999)
+    assert fit["Offset2V"] == pytest.approx(-0.0015, abs=1e-9)
+
+
+def test_subtractor_parameters_refuse_a_missing_channel_2_run(tmp_path):
+    log = subtractor_log(tmp_path / "subtractor.log", {"m0": (1.0, 0.0), "m1": (1.0, 0.0)})
+    with pytest.raises(measure.MeasureError):
+        bench.subtractor_parameters(log)
+
+
+def test_subtractor_parameters_refuse_a_garbled_channel_2_read(tmp_path):
+    path = tmp_path / "subtractor.log"
+    log = subtractor_log(path, {"m0": (1.0, 0.0), "m1": (1.0, 0.0), "ch2": (1.0, 0.0)})
+    path.write_text(path.read_text().replace("d_ch2_870 = 6", "d_ch2_870 = x6"))
+    with pytest.raises(measure.MeasureError):
+        bench.subtractor_parameters(log)
+
+
+def test_subtractor_parameters_refuse_channel_2_following_vin(tmp_path):
+    # With CH high VIN sits at the other end of the range, so a read of VIN falls with VIN2.
+    path = tmp_path / "subtractor.log"
+    subtractor_log(path, {"m0": (1.0, 0.0), "m1": (1.0, 0.0), "ch2": (-1.0, -0.12)})
+    with pytest.raises(measure.MeasureError):
+        bench.subtractor_parameters(str(path))
+
+
+def test_channel_2_runs_raise_ch_and_cross_the_inputs():
+    lines = bench.subtractor_analyses(1.62).splitlines()
+    ops = []
+    state = {}
+    for line in lines:
+        if line.startswith("alter "):
+            source, value = line.split()[1:]
+            state[source] = float(value.split("=")[1])
+        elif line == "op":
+            ops.append(dict(state))
+    assert len(ops) == 9
+    channel2 = [op for op in ops if op["VCH"] == 1.62]
+    assert [(op["VSENSE2"], op["VSENSE"]) for op in channel2] == [(0.82, 0.92), (0.87, 0.87), (0.92, 0.82)]
+    assert all(op["VMODE"] == 0 for op in channel2)
+    assert all(op["VCH"] == 0 for op in ops if op not in channel2)
 
 
 # MIRROR
@@ -180,6 +241,19 @@ def test_model_reads_vforce_in_test_mode(tmp_path):
     assert reads["model_high"] == pytest.approx(90e-9, rel=1e-6)
 
 
+def test_model_reads_vin2_with_its_own_gain_and_offset_on_channel_2(tmp_path):
+    parameters = dict(NOMINAL, SubtractGain2=0.5, Offset2V=0.002)
+    points = [{"ch": 1, "vin": 0.92, "vin2": 0.87}, {"ch": 0, "vin": 0.92, "vin2": 0.87},
+              {"ch": 1, "vin": 0.82, "vin2": 0.92}]
+    reads = bench.model_reads(str(tmp_path), parameters, points)
+    assert reads == pytest.approx([0.5 * 0.062 / 1e6, 110e-9, 0.5 * 0.112 / 1e6], rel=1e-6)
+
+
+def test_model_reads_vforce_in_test_mode_whatever_ch_says(tmp_path):
+    points = [{"test_mode": 1, "ch": ch, "vforce": 0.900, "vin": 0.82, "vin2": 0.92} for ch in (0, 1)]
+    assert bench.model_reads(str(tmp_path), NOMINAL, points) == pytest.approx([90e-9, 90e-9], rel=1e-6)
+
+
 def test_model_bench_refuses_an_unknown_pin(tmp_path):
     with pytest.raises(measure.MeasureError):
         bench.model_reads(str(tmp_path), NOMINAL, [{"vsense": 0.87}])
@@ -190,6 +264,59 @@ def test_a_dead_chain_gives_no_figure():
     for dead in (0.0, 1e-10, -60e-9, float("nan")):
         with pytest.raises(measure.MeasureError):
             bench.check_alive(dead)
+
+
+# CHANNEL 2
+
+def test_chain_reads_channel_2_with_ch_high_and_the_inputs_crossed():
+    lines = bench.chain_analyses(1.98).splitlines()
+    second = lines.index("op", lines.index("op") + 1)
+    assert {"alter VCH dc=1.98", "alter VSENSE dc=0.82", "alter VSENSE2 dc=0.87"} <= set(lines[:second])
+    assert "alter VCH dc=1.98" not in lines[:lines.index("op")]
+    assert lines[second + 1:] == ["let iout_ch2 = i(VLOAD)", "let node_ch2 = v(iout)", "print iout_ch2 node_ch2"]
+
+
+def test_channels_that_agree_pass_the_selection_check():
+    bench.check_selected(59.60e-9, 59.61e-9)
+
+
+def test_a_wrong_channel_fails_the_selection_check_in_either_order():
+    for channel1, channel2 in ((59.6e-9, 10.1e-9), (10.1e-9, 59.6e-9), (59.6e-9, 65.0e-9), (65.0e-9, 59.6e-9)):
+        with pytest.raises(measure.MeasureError):
+            bench.check_selected(channel1, channel2)
+
+
+def test_the_selection_check_refuses_a_read_that_is_not_finite():
+    with pytest.raises(measure.MeasureError):
+        bench.check_selected(float("nan"), 59.6e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.check_selected(59.6e-9, float("inf"))
+
+
+def test_point_error_in_nanoamps_either_side():
+    assert bench.point_error(60.3e-9, 60.0e-9) == pytest.approx(0.3)
+    assert bench.point_error(59.2e-9, 60.0e-9) == pytest.approx(0.8)
+
+
+def test_point_error_refuses_a_current_that_is_not_finite():
+    with pytest.raises(measure.MeasureError):
+        bench.point_error(float("nan"), 60e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.point_error(60e-9, float("-inf"))
+
+
+def test_channel_2_comparison_reads_the_model_on_vin2(tmp_path):
+    chain = {"iout_ch2": 60.3e-9, "node_ch2": 1.35}
+    result = bench.compare_channel2(str(tmp_path), NOMINAL, 27.0, 1.8, chain)
+    assert result["model"] == pytest.approx(60e-9, rel=1e-6)
+    assert result["error_na"] == pytest.approx(0.3, rel=1e-4)
+    result = bench.compare_channel2(str(tmp_path), dict(NOMINAL, Offset2V=0.001), 27.0, 1.8, chain)
+    assert result["error_na"] == pytest.approx(0.7, rel=1e-4)
+
+
+def test_channel_2_comparison_refuses_a_chain_read_that_is_not_finite(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bench.compare_channel2(str(tmp_path), NOMINAL, 27.0, 1.8, {"iout_ch2": float("nan"), "node_ch2": 1.35})
 
 
 # CODES AGAINST THE TRANSISTORS

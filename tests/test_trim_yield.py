@@ -62,3 +62,20 @@ def test_sample_figures_refuse_too_few_samples(tmp_path):
     (folder / "post.log").write_text("offset_mv = 0.5\n")
     with pytest.raises(measure.MeasureError):
         trim_yield.sample_figures(str(tmp_path), "transfer", "tt", "offset_mv")
+
+
+# MODEL DIES IN ICARUS
+
+NOMINAL = {"SubtractGain": 1.0, "OffsetV": 0.0, "SubtractGain2": 1.0, "Offset2V": 0.0, "ForceGain": 1.0,
+           "ForceOffsetV": 0.0, "StageOffsetV": 0.0, "R32Ohm": 1.0e6, "RSlopePerK": 0.0, "RCurvePerK2": 0.0,
+           "RSupplyPerV": 0.0, "K0": 64.0, "MirrorRatio": 1.0, "MirrorSlopePerV": 0.0, "HeadroomV": 0.2}
+
+
+def test_dies_trim_to_the_code_of_their_string(tmp_path):
+    dies = trim_yield.draw_dies(NOMINAL, 0.0, 0.0, 2, 1)
+    dies[1]["parameters"]["R32Ohm"] = 1.2e6
+    trim_yield.trim_dies(str(tmp_path), dies)
+    assert [d["code"] for d in dies] == [32, 51]
+    point = {"vin": 0.87, "vforce": 0.83, "vdd": 1.8, "temp_c": 27.0, "test_mode": 0}
+    (reads,) = trim_yield.run_dies(str(tmp_path), dies, [point])
+    assert reads == pytest.approx([60e-9, 60e-9 * 1.0 / 1.2 * 115 / 96], rel=1e-6)

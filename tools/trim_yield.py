@@ -80,13 +80,14 @@ def spread(run):
 def yield_bench(dies, points):
     """One Icarus bench holding every die, each with its own parameters and trim code."""
     lines = ["module yield_bench;", "    real vin, vforce, vdd, temp_c, v_iout;",
-             f"    real vref810 = {model.VREF};", "    logic test_mode;",
+             f"    real vin2 = {model.MIDDLE};", f"    real vref810 = {model.VREF};", "    logic test_mode;",
+             "    logic ch = 1'b0;",
              f"    logic [5:0] trim [{len(dies)}];", f"    real iout [{len(dies)}];", ""]
     for number, die in enumerate(dies):
         overrides = ", ".join(f".{name}({die['parameters'][name]!r})" for name in model.PARAMETERS)
-        lines.append(f"    orcvi_model #({overrides}) die_{number} (.vin(vin), .vforce(vforce), .vref810(vref810), "
-                     f".vdd(vdd), .temp_c(temp_c), .v_iout(v_iout), .trim(trim[{number}]), "
-                     f".test_mode(test_mode), .iout(iout[{number}]));")
+        lines.append(f"    orcvi_model #({overrides}) die_{number} (.vin(vin), .vin2(vin2), .vforce(vforce), "
+                     f".vref810(vref810), .vdd(vdd), .temp_c(temp_c), .v_iout(v_iout), .trim(trim[{number}]), "
+                     f".test_mode(test_mode), .ch(ch), .iout(iout[{number}]));")
     lines += ["", "    initial begin"]
     for number, die in enumerate(dies):
         lines.append(f"        trim[{number}] = 6'd{die['code']};")

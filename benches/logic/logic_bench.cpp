@@ -16,7 +16,9 @@ using Bits = std::vector<bool>;
 
 // PINS
 constexpr double RangeLow = 0.82;
+constexpr double RangeMiddle = 0.87;
 constexpr double RangeHigh = 0.92;
+constexpr double Levels[3] = {RangeLow, RangeMiddle, RangeHigh};
 constexpr double Vref810 = 0.81;
 constexpr double Supply = 1.80;
 constexpr double TempC = 27.0;
@@ -107,30 +109,51 @@ public:
         dut_->test_en = 0;
         dut_->test_data = 0;
         dut_->vin = RangeLow;
+        dut_->vin2 = RangeMiddle;
         dut_->vforce = RangeHigh;
+        dut_->ch = 0;
         dut_->eval();
     }
 
     ~Bench() { dut_->final(); }
 
     // NORMAL-MODE TRANSFER
-    // Read once after reset, with VIN at each end of the range and VFORCE at the other.
+    // Read once after reset on either channel, with the selected input at each of three levels
+    // and the other two inputs at the other two. The model's parameters are the same on both
+    // channels, so channel 2 must give channel 1's output.
     void transfer() {
         begin("normal-mode transfer");
         drive({{Step::ResetLow, false, false}});
-        for (bool high : {false, true}) {
-            dut_->vin = high ? RangeHigh : RangeLow;
-            dut_->vforce = high ? RangeLow : RangeHigh;
+        double second[3];
+        for (int level = 0; level < 3; ++level) {
+            double selected = Levels[level];
+            double next = Levels[(level + 1) % 3];
+            double last = Levels[(level + 2) % 3];
+            dut_->vforce = last;
+            dut_->ch = 0;
+            dut_->vin = selected;
+            dut_->vin2 = next;
             dut_->eval();
-            normal_[high] = dut_->iout;
+            normal_[level] = dut_->iout;
+            dut_->ch = 1;
+            dut_->vin = next;
+            dut_->vin2 = selected;
+            dut_->eval();
+            second[level] = dut_->iout;
         }
-        dut_->vin = vin_high_ ? RangeHigh : RangeLow;
-        dut_->vforce = vin_high_ ? RangeLow : RangeHigh;
-        dut_->eval();
-        std::printf("normal mode: IOUT %.3f nA at %.0f mV, %.3f nA at %.0f mV\n",
-                    normal_[0] * 1e9, RangeLow * 1e3, normal_[1] * 1e9, RangeHigh * 1e3);
-        if (!orcvi::rises(normal_[0], normal_[1], SpanA))
-            error("IOUT rises by less than %.0f nA across the range of VIN", SpanA * 1e9);
+        apply();
+        for (int channel = 1; channel <= 2; ++channel) {
+            const double* iout = channel == 1 ? normal_ : second;
+            std::printf("channel %d: IOUT %.3f, %.3f and %.3f nA at 820, 870 and 920 mV\n", channel,
+                        iout[0] * 1e9, iout[1] * 1e9, iout[2] * 1e9);
+            if (!orcvi::rises(iout[0], iout[1], SpanA / 2) || !orcvi::rises(iout[1], iout[2], SpanA / 2))
+                error("channel %d: IOUT rises by less than %.0f nA at each step of its input", channel,
+                      SpanA / 2 * 1e9);
+        }
+        for (int level = 0; level < 3; ++level)
+            if (!orcvi::follows(second[level], normal_[level], ToleranceA))
+                error("channel 2 gives %.3f nA at %.0f mV, channel 1 %.3f nA", second[level] * 1e9,
+                      Levels[level] * 1e3, normal_[level] * 1e9);
         finish();
     }
 
@@ -163,20 +186,29 @@ private:
         decided_ = false;
         edges_ = 0;
 
-        // VIN and VFORCE swap ends on every case.
+        // VIN and VFORCE swap ends on every case and CH toggles every second case. VIN2 stays
+        // in the middle, so each input is at its own level.
         vin_high_ = !vin_high_;
+        ch_high_ = (++begun_ / 2) % 2 == 1;
+        apply();
+    }
+
+    void apply() {
         dut_->vin = vin_high_ ? RangeHigh : RangeLow;
+        dut_->vin2 = RangeMiddle;
         dut_->vforce = vin_high_ ? RangeLow : RangeHigh;
+        dut_->ch = ch_high_;
         dut_->eval();
     }
 
     void finish() {
         bool forced = reference_.test_mode();
-        bool high = forced ? !vin_high_ : vin_high_;
-        double expected = normal_[high];
+        int level = forced ? (vin_high_ ? 0 : 2) : ch_high_ ? 1 : (vin_high_ ? 2 : 0);
+        const char* pin = forced ? "VFORCE" : ch_high_ ? "VIN2" : "VIN";
+        double expected = normal_[level];
         if (!orcvi::follows(dut_->iout, expected, ToleranceA))
-            error("IOUT %.3f nA, expected %.3f nA from %s at %.0f mV", dut_->iout * 1e9,
-                  expected * 1e9, forced ? "VFORCE" : "VIN", (high ? RangeHigh : RangeLow) * 1e3);
+            error("IOUT %.3f nA, expected %.3f nA from %s at %.0f mV, CH %d", dut_->iout * 1e9,
+                  expected * 1e9, pin, Levels[level] * 1e3, ch_high_ ? 1 : 0);
 
         ++cases_;
         if (decided_ && !accepted_)
@@ -267,8 +299,10 @@ private:
     std::unique_ptr<Vorcvi_logic> dut_;
     orcvi::TapReference reference_;
 
-    double normal_[2] = {0.0, 0.0};
+    double normal_[3] = {0.0, 0.0, 0.0};
     bool vin_high_ = true;
+    bool ch_high_ = false;
+    int begun_ = 0;
     bool was_mode_ = false;
 
     std::string name_;

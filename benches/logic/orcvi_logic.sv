@@ -5,12 +5,14 @@ module orcvi_logic (
     input  logic       test_en,
     input  logic       test_data,
     input  real        vin,
+    input  real        vin2,
     input  real        vforce,
     input  real        vref810,
     input  real        vdd,
     input  real        temp_c,
     input  real        v_iout,
     input  logic [5:0] trim,
+    input  logic       ch,
     output logic       test_mode,
     output logic [1:0] atest_sel,
     output real        iout
@@ -27,6 +29,7 @@ module orcvi_logic (
 
     orcvi_model model (
         .vin(vin),
+        .vin2(vin2),
         .vforce(vforce),
         .vref810(vref810),
         .vdd(vdd),
@@ -34,6 +37,7 @@ module orcvi_logic (
         .v_iout(v_iout),
         .trim(trim),
         .test_mode(test_mode),
+        .ch(ch),
         .iout(iout)
     );
 

@@ -7,6 +7,7 @@ front end, so that Iout = 1 uA/V x (Vin - 810 mV). It runs on one supply of 1.62
 
 ```
  VIN ----[R2a/R4a]--+                          VREF810 --[R1]--+
+ VIN2 ---[R2c/R4c]--+  CH, test mode                           |
  VFORCE -[R2b/R4b]--+--mux--(+)OTA1--SF--+-- VSUB --(-)OTA2    |
                             (-)----------+--[R3]---------------+
                                            node A --(+)OTA2--> pass and IOUT devices --> IOUT
@@ -22,6 +23,12 @@ cells of nfet_01v8_lvt, each with its own compensated gate-average drive. A serv
 replica string at Vx = IVX x Rx while it carries ICTRL, so R = Vx/ICTRL, and the 6-bit trim DAC
 sets ICTRL = 1 nA x (64 + code) at tt. A wide-swing cascode mirror copies the pass current to
 IOUT.
+
+A second sensor on VIN2 is converted in turn with the first. The static pin CH picks the
+channel, and everything behind the input choice is shared: each input has its own R2/R4
+divider, and the mux passes one divider node to OTA1's gate. The mux's gate enables are
+break-before-make, and in test mode only the VFORCE gate is on, whatever CH says. One trim made
+through VFORCE serves both channels, which differ by their dividers' ratio error alone.
 
 ## Results
 
@@ -118,6 +125,8 @@ ranges gives each block's shortest bench at the crossings of supply, temperature
 | VIN | analog in | 0.82 to 0.92 V from the sensor |
 | VREF810 | analog in | 0.810 V from the chip's reference |
 | VFORCE | analog in | tester force, 0.82 to 0.92 V, may be grounded in the product |
+| VIN2 | analog in | 0.82 to 0.92 V from a second sensor |
+| CH | digital in | channel, static between readings: 0 converts VIN, 1 converts VIN2 |
 | IOUT | current out | 10 to 110 nA into a node 0.3 to 0.6 V below VDD |
 | ATEST | analog out | node selected in test mode |
 | TRIM5 to TRIM0 | digital in | trim code, static |

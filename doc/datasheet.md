@@ -14,6 +14,7 @@ nodes.
 
 ```
  VIN ----[R2a/R4a]--+                          VREF810 --[R1]--+
+ VIN2 ---[R2c/R4c]--+  CH, test mode                           |
  VFORCE -[R2b/R4b]--+--mux--(+)OTA1--SF--+-- VSUB --(-)OTA2    |
                             (-)----------+--[R3]---------------+
                                            node A --(+)OTA2--> pass and IOUT devices --> IOUT
