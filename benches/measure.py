@@ -309,6 +309,213 @@ def stability_figures(folder, loops=LOOPS, peak_loops=PEAK_LOOPS):
     return figures
 
 
+# CHANNELS
+
+class NoFigure(Exception):
+    """The data are sound but do not show what the figure needs, so the figure is withheld."""
+
+
+SWEEP_POINTS = (0.820, 0.870, 0.920)
+LIVE_NA = (30.0, 90.0)    # the selected channel at 870 mV reads about 60 nA
+SWITCH_LEAST_NA = 50.0
+SETTLE_BAND_NA = 0.5
+DRIVE_RESOLUTION_NS = 0.02
+
+
+def live(values_na, what):
+    low, high = LIVE_NA
+    for value in values_na:
+        if not low <= value <= high:
+            raise NoFigure(f"{what} reads {value:.4g} nA, outside {low:g} to {high:g} nA, so the macro "
+                           "is not converting")
+
+
+def sweep_outputs(vin, iout, points=SWEEP_POINTS):
+    """Output in nA at each point of the unselected input's sweep."""
+    outputs = []
+    for point in points:
+        found = [b for a, b in zip(vin, iout) if abs(a - point) < 1e-6]
+        if len(found) != 1:
+            raise MeasureError(f"the sweep holds {len(found)} points at {point} V, not one")
+        outputs.append(found[0] * 1e9)
+    return outputs
+
+
+def crosstalk(vin, iout):
+    """Largest less smallest output in nA while the unselected input takes every point."""
+    outputs = sweep_outputs(vin, iout)
+    live(outputs, "the output in the crosstalk sweep")
+    return max(outputs) - min(outputs)
+
+
+def grounded_shift(vin, iout, grounded_vin, grounded_iout, middle=0.870):
+    """Output with the other inputs grounded less the output with them at 870 mV, in nA."""
+    if len(grounded_vin) != 1 or abs(grounded_vin[0]) > 1e-6:
+        raise MeasureError("the grounded run must be one point with its input at 0 V")
+    reference = sweep_outputs(vin, iout, (middle,))[0]
+    grounded = grounded_iout[0] * 1e9
+    live([reference, grounded], "the output in the grounded run")
+    return grounded - reference
+
+
+def crossings(time, values, level):
+    """Interpolated times at which values pass level, each with +1 rising or -1 falling, and the
+    spacing of the two samples around it."""
+    found = []
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        if (v0 > level) != (v1 > level):
+            at = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+            found.append((at, 1 if v1 > level else -1, t1 - t0))
+    return found
+
+
+def high_spans(time, values, level):
+    """Intervals over which values stay above level."""
+    spans = []
+    start = time[0] if values[0] > level else None
+    for at, direction, _ in crossings(time, values, level):
+        if direction > 0:
+            start = at
+        elif start is not None:
+            spans.append((start, at))
+            start = None
+    if start is not None:
+        spans.append((start, time[-1]))
+    return spans
+
+
+def overlap(first, second):
+    return sum(max(0.0, min(a1, b1) - max(a0, b0)) for a0, a1 in first for b0, b1 in second)
+
+
+def sample_at(time, values, at):
+    """Last sample at or before the time at."""
+    index = max(k for k, t in enumerate(time) if t <= at)
+    return values[index]
+
+
+def ch_edges(time, ch, level):
+    edges = crossings(time, ch, level)
+    if [direction for _, direction, _ in edges] != [1, -1]:
+        raise MeasureError(f"CH must rise once and then fall once, and it crossed {len(edges)} times")
+    return edges[0][0], edges[1][0]
+
+
+def settle_time(time, iout, edge, end):
+    """Time from edge until iout stays within the band of its value at end, and the step."""
+    window = [(t, i) for t, i in zip(time, iout) if edge < t <= end]
+    if len(window) < 8:
+        raise MeasureError(f"only {len(window)} samples between the edge at {edge:g} s and {end:g} s")
+    before = sample_at(time, iout, edge) * 1e9
+    final = window[-1][1] * 1e9
+    step = final - before
+    if abs(step) < SWITCH_LEAST_NA:
+        raise NoFigure(f"the output moved by {step:.4g} nA at the edge at {edge * 1e6:.4g} us, "
+                       "which is no switch")
+    errors = [(t, i * 1e9 - final) for t, i in window]
+
+    # The output must stay within a tenth of the band over the last quarter, or the value at the
+    # end is not yet the final one.
+    tail_start = edge + 0.75 * (end - edge)
+    tail = max(abs(e) for t, e in errors if t >= tail_start)
+    if tail > SETTLE_BAND_NA / 10:
+        raise NoFigure(f"the output still moved by {tail:.3g} nA over the last quarter after the edge "
+                       f"at {edge * 1e6:.4g} us, so it never settled")
+    outside = [k for k, (_, e) in enumerate(errors) if abs(e) > SETTLE_BAND_NA]
+    if not outside:
+        return 0.0, step
+    k = outside[-1]
+    (t0, e0), (t1, e1) = errors[k], errors[k + 1]
+    limit = math.copysign(SETTLE_BAND_NA, e0)
+    at = t0 + (e0 - limit) / (e0 - e1) * (t1 - t0)
+    if at >= tail_start:
+        raise NoFigure(f"the output reached its band only in the last quarter after the edge at "
+                       f"{edge * 1e6:.4g} us")
+    return (at - edge) * 1e6, step
+
+
+def gate_gap(time, leaving, entering, edge, end, level):
+    """Time from the leaving drive's last fall through level to the entering drive's first rise,
+    in ns, after one CH edge."""
+    if not (sample_at(time, leaving, edge) > level >= sample_at(time, entering, edge)):
+        raise NoFigure(f"the gate drives were not in the state before the edge at {edge * 1e6:.4g} us")
+    if not (sample_at(time, entering, end) > level >= sample_at(time, leaving, end)):
+        raise NoFigure(f"the gate drives did not switch at the edge at {edge * 1e6:.4g} us")
+    falls = [c for c in crossings(time, leaving, level) if edge < c[0] <= end and c[1] < 0]
+    rises = [c for c in crossings(time, entering, level) if edge < c[0] <= end and c[1] > 0]
+    if not falls or not rises:
+        raise NoFigure(f"the gate drives did not cross {level:.3g} V after the edge at {edge * 1e6:.4g} us")
+    fall, rise = falls[-1], rises[0]
+    coarse = max(fall[2], rise[2]) * 1e9
+    if coarse > DRIVE_RESOLUTION_NS:
+        raise NoFigure(f"the drives cross between samples {coarse:.3g} ns apart after the edge at "
+                       f"{edge * 1e6:.4g} us, coarser than {DRIVE_RESOLUTION_NS:g} ns")
+    return (rise[0] - fall[0]) * 1e9
+
+
+def switch_figures(columns):
+    """Settling after both CH edges, and the overlap and break of the two sensor gates' drives."""
+    time = column(columns, "time")
+    iout = column(columns, "iout")
+    ch = column(columns, "ch_pin")
+    gate_in = column(columns, "gate_in")
+    gate_in2 = column(columns, "gate_in2")
+    level = column(columns, "supply")[0] / 2
+    rise, fall = ch_edges(time, ch, level)
+    figures, reasons = {}, []
+
+    # SETTLING
+    settles = {}
+    for name, edge, end in (("rise", rise, fall), ("fall", fall, time[-1])):
+        try:
+            settles[name], figures[f"switch_step_{name}_na"] = settle_time(time, iout, edge, end)
+            figures[f"switch_settle_{name}_us"] = settles[name]
+        except NoFigure as reason:
+            reasons.append(str(reason))
+    if len(settles) == 2:
+        figures["switch_settle_us"] = max(settles.values())
+
+    # BREAK BEFORE MAKE
+    try:
+        gaps = [gate_gap(time, gate_in, gate_in2, rise, fall, level),
+                gate_gap(time, gate_in2, gate_in, fall, time[-1], level)]
+        figures["break_rise_ns"], figures["break_fall_ns"] = gaps
+        figures["break_ns"] = min(gaps)
+        both = overlap(high_spans(time, gate_in, level), high_spans(time, gate_in2, level))
+        figures["gate_overlap_ns"] = both * 1e9
+    except NoFigure as reason:
+        reasons.append(str(reason))
+    return figures, reasons
+
+
+def channel_files(folder):
+    """Crosstalk, grounded-input shifts and the channel switch, with the reasons for any figure
+    withheld."""
+    def sweep(name):
+        columns = read_table(os.path.join(folder, name))
+        return column(columns, "v-sweep"), column(columns, "iout")
+
+    first, second = sweep("channel_ch1.dat"), sweep("channel_ch2.dat")
+    first_grounded, second_grounded = sweep("channel_ch1_grounded.dat"), sweep("channel_ch2_grounded.dat")
+    switch = read_table(os.path.join(folder, "channel_switch.dat"))
+    figures, reasons = {}, []
+    try:
+        figures["crosstalk_ch1_na"] = crosstalk(*first)
+        figures["crosstalk_ch2_na"] = crosstalk(*second)
+        figures["crosstalk_na"] = max(figures["crosstalk_ch1_na"], figures["crosstalk_ch2_na"])
+    except NoFigure as reason:
+        reasons.append(str(reason))
+    for name, (vin, iout), grounded in (("vin2_grounded_shift_na", first, first_grounded),
+                                         ("vin_grounded_shift_na", second, second_grounded)):
+        try:
+            figures[name] = grounded_shift(vin, iout, *grounded)
+        except NoFigure as reason:
+            reasons.append(str(reason))
+    switched, why = switch_figures(switch)
+    figures.update(switched)
+    return figures, reasons + why
+
+
 # COMMAND LINE
 
 def print_figures(figures):
@@ -331,11 +538,12 @@ BENCHES = {
 
 
 def main(argv):
-    commands = ["transfer", "stability", "pseudor"] + list(BENCHES)
+    commands = ["transfer", "stability", "pseudor", "channel"] + list(BENCHES)
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: measure.py {{{'|'.join(commands)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    reasons = []
     try:
         if argv[1] == "transfer":
             result = transfer_files(folder)
@@ -343,6 +551,8 @@ def main(argv):
             result = stability_figures(folder)
         elif argv[1] == "pseudor":
             result = resistor_files(folder)
+        elif argv[1] == "channel":
+            result, reasons = channel_files(folder)
         else:
             filename, xname, yname, figures = BENCHES[argv[1]]
             columns = read_table(os.path.join(folder, filename))
@@ -351,6 +561,8 @@ def main(argv):
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1
     print_figures(result)
+    for reason in reasons:
+        print(f"measure.py {argv[1]}: no figure, {reason}", file=sys.stderr)
     return 0
 
 

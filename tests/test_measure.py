@@ -432,3 +432,221 @@ def test_trim_figures_agree_with_the_gain_figures():
     short = measure.trim_gain_figures(vin, iout)
     assert full["gain_error_pct"] == pytest.approx(short["gain_error_pct"])
     assert full["iout_mid_na"] == pytest.approx(short["iout_mid_na"])
+
+
+# CHANNELS
+
+SWEEP = [0.82, 0.87, 0.92]
+
+
+def write_channel_sweeps(folder, first_na=(60.0, 60.0, 60.0), second_na=(60.0, 60.0, 60.0),
+                         first_grounded_na=60.0, second_grounded_na=60.0):
+    for name, outputs in (("channel_ch1", first_na), ("channel_ch2", second_na)):
+        write_table(str(folder / f"{name}.dat"), {"v-sweep": SWEEP, "iout": [value * 1e-9 for value in outputs]})
+    for name, value in (("channel_ch1_grounded", first_grounded_na), ("channel_ch2_grounded", second_grounded_na)):
+        write_table(str(folder / f"{name}.dat"), {"v-sweep": [0.0], "iout": [value * 1e-9]})
+
+
+def switch_record(taus=(10e-6, 20e-6), low_na=10.0, high_na=110.0, gate_delays=((1.4, 1.6), (1.4, 1.6)),
+                  drift_na=0.0):
+    """CH rises at 5 us and falls at 405 us, crossing its half-supply level 1 ns after each start.
+    The output moves exponentially to the other channel's value with each edge's time constant.
+    Each edge's leaving drive falls and its entering drive rises through the level at the given
+    times in ns after the edge's start, each over 100 ps."""
+    starts = (5e-6, 405e-6)
+    time = [step * 0.5e-6 for step in range(1611)]
+    for start in starts:
+        time += [start - 1e-9 + step * 5e-12 for step in range(2000)]
+    time = sorted(set(round(t, 15) for t in time))
+
+    def ramp(t, start, rising):
+        share = min(max((t - start) / 2e-9, 0.0), 1.0)
+        return 1.8 * (share if rising else 1 - share)
+
+    def swing(t, centre_ns, start, rising):
+        share = min(max((t - start - centre_ns * 1e-9) / 100e-12 + 0.5, 0.0), 1.0)
+        return 1.8 * (share if rising else 1 - share)
+
+    columns = {"time": time, "iout": [], "ch_pin": [], "gate_in": [], "gate_in2": [], "supply": []}
+    for t in time:
+        if t < starts[1]:
+            ch = ramp(t, starts[0], True)
+            edge = starts[0] + 1e-9
+            level = low_na if t < edge else high_na + (low_na - high_na) * math.exp(-(t - edge) / taus[0])
+            gate_in = swing(t, gate_delays[0][0], starts[0], False)
+            gate_in2 = swing(t, gate_delays[0][1], starts[0], True)
+        else:
+            ch = ramp(t, starts[1], False)
+            edge = starts[1] + 1e-9
+            level = high_na if t < edge else low_na + (high_na - low_na) * math.exp(-(t - edge) / taus[1])
+            gate_in2 = swing(t, gate_delays[1][0], starts[1], False)
+            gate_in = swing(t, gate_delays[1][1], starts[1], True)
+        columns["iout"].append((level + drift_na * t / time[-1]) * 1e-9)
+        columns["ch_pin"].append(ch)
+        columns["gate_in"].append(gate_in)
+        columns["gate_in2"].append(gate_in2)
+        columns["supply"].append(1.8)
+    return columns
+
+
+def channel_run(folder, monkeypatch, capsys, **switch):
+    write_table(str(folder / "channel_switch.dat"), switch_record(**switch))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = measure.main(["measure.py", "channel"])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, captured.err
+
+
+@pytest.mark.parametrize("worse", [1, 2])
+def test_crosstalk_takes_the_worse_channel(tmp_path, monkeypatch, capsys, worse):
+    small, large = (60.0, 60.01, 60.005), (60.03, 60.0, 60.07)
+    write_channel_sweeps(tmp_path, *((large, small) if worse == 1 else (small, large)))
+    status, figures, _ = channel_run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["crosstalk_na"] == pytest.approx(0.07, abs=1e-6)
+    assert figures[f"crosstalk_ch{worse}_na"] == pytest.approx(0.07, abs=1e-6)
+    assert figures[f"crosstalk_ch{3 - worse}_na"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_grounded_shifts_keep_their_signs(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path, (59.0, 60.0, 61.0), (58.0, 59.0, 60.0), 60.3, 58.8)
+    status, figures, _ = channel_run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["vin2_grounded_shift_na"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["vin_grounded_shift_na"] == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_dead_output_gives_no_crosstalk_or_shift(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path, (0.0, 0.0, 0.0), (0.0, 0.0, 0.0), 0.0, 0.0)
+    status, figures, reasons = channel_run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    for name in ("crosstalk_na", "vin2_grounded_shift_na", "vin_grounded_shift_na"):
+        assert name not in figures
+    assert "not converting" in reasons
+
+
+def test_crosstalk_needs_every_sweep_point(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    write_table(str(tmp_path / "channel_ch2.dat"), {"v-sweep": [0.82, 0.87], "iout": [6e-8, 6e-8]})
+    status, _, _ = channel_run(tmp_path, monkeypatch, capsys)
+    assert status == 1
+
+
+def test_grounded_run_must_be_grounded(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    write_table(str(tmp_path / "channel_ch1_grounded.dat"), {"v-sweep": [0.87], "iout": [6e-8]})
+    status, _, _ = channel_run(tmp_path, monkeypatch, capsys)
+    assert status == 1
+
+
+@pytest.mark.parametrize("taus", [(10e-6, 20e-6), (20e-6, 10e-6)])
+def test_switch_settling_takes_the_slower_edge(tmp_path, monkeypatch, capsys, taus):
+    write_channel_sweeps(tmp_path)
+    status, figures, _ = channel_run(tmp_path, monkeypatch, capsys, taus=taus)
+    assert status == 0
+    # 100 nA decaying to 0.5 nA takes ln(200) time constants.
+    assert figures["switch_settle_us"] == pytest.approx(20 * math.log(200), rel=0.01)
+    assert figures["switch_settle_rise_us"] == pytest.approx(taus[0] * 1e6 * math.log(200), rel=0.01)
+    assert figures["switch_step_rise_na"] == pytest.approx(100.0, abs=0.01)
+    assert figures["switch_step_fall_na"] == pytest.approx(-100.0, abs=0.01)
+
+
+def test_break_before_make_of_the_drives(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    status, figures, _ = channel_run(tmp_path, monkeypatch, capsys, gate_delays=((1.4, 1.6), (1.3, 1.75)))
+    assert status == 0
+    assert figures["break_rise_ns"] == pytest.approx(0.2, abs=0.005)
+    assert figures["break_fall_ns"] == pytest.approx(0.45, abs=0.005)
+    assert figures["break_ns"] == pytest.approx(0.2, abs=0.005)
+    assert figures["gate_overlap_ns"] == 0
+
+
+@pytest.mark.parametrize("overlapping", [0, 1])
+def test_overlap_of_the_drives_at_either_edge(tmp_path, monkeypatch, capsys, overlapping):
+    write_channel_sweeps(tmp_path)
+    delays = [(1.4, 1.6), (1.4, 1.6)]
+    delays[overlapping] = (1.6, 1.3)
+    status, figures, _ = channel_run(tmp_path, monkeypatch, capsys, gate_delays=tuple(delays))
+    assert status == 0
+    assert figures["gate_overlap_ns"] == pytest.approx(0.3, abs=0.005)
+    assert figures["break_ns"] == pytest.approx(-0.3, abs=0.005)
+
+
+def test_no_switch_gives_no_settling(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    status, figures, reasons = channel_run(tmp_path, monkeypatch, capsys, low_na=60.0, high_na=90.0)
+    assert status == 0
+    assert "switch_settle_us" not in figures
+    assert "no switch" in reasons
+    assert "break_ns" in figures
+
+
+def test_drifting_output_gives_no_settling(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    status, figures, reasons = channel_run(tmp_path, monkeypatch, capsys, drift_na=2.0)
+    assert status == 0
+    assert "switch_settle_us" not in figures
+    assert "never settled" in reasons
+
+
+def test_slow_settling_gives_no_time(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    status, figures, reasons = channel_run(tmp_path, monkeypatch, capsys, taus=(10e-6, 200e-6))
+    assert status == 0
+    assert "switch_settle_us" not in figures
+    assert "switch_settle_rise_us" in figures
+
+
+def test_drives_that_do_not_switch_give_no_overlap(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    record = switch_record()
+    record["gate_in2"] = [0.0] * len(record["time"])
+    write_table(str(tmp_path / "channel_switch.dat"), record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "channel"]) == 0
+    captured = capsys.readouterr()
+    assert "gate_overlap_ns" not in captured.out
+    assert "break_ns" not in captured.out
+    assert "switch_settle_us" in captured.out
+
+
+def test_coarse_steps_give_no_break(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    record = switch_record()
+    keep = [k for k, t in enumerate(record["time"]) if k % 20 == 0 or not 5e-6 < t < 5.01e-6]
+    write_table(str(tmp_path / "channel_switch.dat"), {name: [values[k] for k in keep] for name, values in record.items()})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "channel"]) == 0
+    captured = capsys.readouterr()
+    assert "break_ns" not in captured.out
+    assert "coarser" in captured.err
+
+
+def test_channel_command_fails_without_the_switch(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "channel"]) == 1
+
+
+def test_channel_command_fails_on_a_garbled_switch(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    record = switch_record()
+    del record["gate_in2"]
+    write_table(str(tmp_path / "channel_switch.dat"), record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "channel"]) == 1
+    (tmp_path / "channel_switch.dat").write_text("time iout\n1e-6 abc\n")
+    assert measure.main(["measure.py", "channel"]) == 1
+
+
+def test_channel_command_fails_without_ch_edges(tmp_path, monkeypatch, capsys):
+    write_channel_sweeps(tmp_path)
+    record = switch_record()
+    record["ch_pin"] = [0.0] * len(record["time"])
+    write_table(str(tmp_path / "channel_switch.dat"), record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "channel"]) == 1
