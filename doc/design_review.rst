@@ -266,3 +266,45 @@ The lesser points of the same review: the comment beside OTA1's pair now gives 1
 and 0.56 mV of VGS mismatch sigma at 250 nA (40 fixed-seed samples of the pair alone at tt), and
 the averaging resistors' comment gives their 11 nA at full scale, a fifth of the drive diodes'
 current at ss_cold and 0 C (an operating point of the pseudor bench's deck). OTA2's pair now has L=5 dummies at both ends, and each load row L=20 dummies at both ends.
+
+Review of the second channel and the area budget
+------------------------------------------------
+
+A reviewer read the plan for the second sensor channel and the area table against the
+specification and the netlists, by hand. Cases that held on hand figures: the reference buffer
+sourcing two grounded dividers, an unselected pin above the supply, a CH step settling in about
+110 us at ss_cold, and the off gate beside a grounded divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 30 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, state
+   * - DR25
+     - blocks the area goals
+     - A third divider at the legs of the time (four segments of 1.41 x 620 um each) makes
+       orcvi_rnet about 38,400 um2 of rows, and the leaves as netlisted came to about
+       107,000 um2 against an area table that summed to 75,000.
+     - Divider legs of 2,000 um2 (four segments of 1.0 x 500 um), R1 and R3 one 0.35 x 590 um
+       segment each, since their ratio error is a small offset and a trimmed gain error; the
+       sampled mode and channel rows kept with 30% margin.
+     - Project rows ``testmode_match_mismatch`` and ``channel_match`` (0.5 nA at 3 sigma of 20
+       samples) and ``offset_sigma_ch2``; goals on each leaf's area come with its layout.
+       State: STATE_DR25
+   * - DR26
+     - a decode slip breaks the trim on the tester
+     - Nothing checked test mode with CH high. A VIN2 gate enabled by CH alone joins the
+       VFORCE and VIN2 dividers in test mode (or, with the gates' interlock, leaves VIN2
+       selected), so the tester's force step no longer moves IOUT by 80 nA and the trim asks
+       for a code that does not exist.
+     - Test mode turns both sensor gates off whatever CH says; the test-mode bench enters,
+       reads 830 and 910 mV and leaves at CH low and at CH high, with VIN and VIN2 at the other
+       end of the range from VFORCE.
+     - Locked rows ``testmode_entry`` and ``testmode_match`` at both CH levels, row
+       ``crosstalk`` at both levels, and the planted fault ``tests/faults/vin2_decode.patch``,
+       which drops the test-mode term from the VIN2 gate's decode. State: STATE_DR26
+

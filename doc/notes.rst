@@ -94,6 +94,13 @@ and normal mode, against 0.5 nA. The legs are now four segments of 874 um2 each,
 the ratio mismatch. The dividers' larger capacitance cost the subtractor loop 4 degrees at
 ff_hot, which we took back with 2.4 pF of Cc in OTA1.
 
+A third divider at that size would have made orcvi_rnet about 38,000 um2 of rows, so each leg is
+now four segments of 1.0 x 500 um, 2,000 um2 in all, and R1 and R3 are one 0.35 x 590 um segment
+each, since their ratio error moves VSUB by under 0.1 mV at 1 sigma and the rest is a gain error
+that the trim removes. With the test-mode match now taken at both CH levels, 20 samples at tt
+read -0.30 to 0.24 nA at 3 sigma about the mean (``signoff sim signoff/orcvi.toml testmode
+--corner tt --samples 20`` at commit 32a44cc), against 0.5 nA.
+
 Co-simulation time step
 -----------------------
 
@@ -274,7 +281,8 @@ PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
      - Worst
      - Corner
    * - Subtractor: OTA1, follower, R1 to R4
-     - OTA1's output to the follower's gate; normal mode and ATEST on VSUB and on the monitor
+     - OTA1's output to the follower's gate; normal mode on VIN and on VIN2, and ATEST on VSUB
+       and on the monitor
      - pm_sub_deg
      - 63.4 deg
      - ff_hot
@@ -318,6 +326,12 @@ PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
      - cascode_gain_db
      - -33.0 dB
      - ss_cold
+
+The mux's gate interlock is a loop of logic: each enable watches the other two gates' drives.
+At any static CH and TEST_MODE two of the three NOR gates have a decode input high, which holds
+their outputs low whatever the loop does, so its gain is zero at every operating point. The
+channel bench steps CH with breakpoints every 30 ps around each edge and reads how the drives
+cross, and the test-mode bench enters and leaves test mode at both CH levels.
 
 Two diode-connected stacks have no probe. The mirror's cascode bias is a plain diode on a fixed
 current, and the trim DAC's reference is a self-cascoded diode whose inner node is the low
@@ -401,3 +415,45 @@ does not bracket low, and in test mode a refused frame leaves test mode. A refer
 on entry alone gave 73 failed cases of 4,700 in the logic bench on the unpatched RTL, all of them
 keys and select frames sent from test mode with test_data high before or after. We kept the RTL's
 rule, which is the DR12 fix and fails safe, and the bench's reference follows it.
+
+Second sensor channel
+---------------------
+
+VIN2 has its own R2c/R4c divider, equal to the other two, and a third transmission gate onto
+OTA1's + input, so the channels share everything behind the input choice and differ by their
+dividers' ratio error alone. Each gate's enable is a NOR of its decode terms and of the other two
+gates' NMOS drives (ENIN = NOR(TM, CH, GIN2, GFORCE), ENIN2 = NOR(TM, CHB, GIN, GFORCE),
+ENFORCE = NOR(TMB, GIN, GIN2)). The drivers turn the PMOS on first and off first, so the NMOS
+drive that the other enables watch is the last to go, and no gate turns on before the others
+are off. Test mode holds both sensor gates off whatever CH says, since a VIN2 gate enabled by
+CH alone would stay on after the key at CH high, hold the VFORCE gate off through the
+interlock, and leave the tester reading VIN2.
+
+The sensor's divider draws 0.16 uA at 920 mV and a grounded divider 0.54 uA out of VREFI at tt
+(``signoff sim signoff/orcvi.toml transfer --corner tt --samples 0`` at commit fa2b7a9), so with
+VFORCE and the unselected sensor both grounded the reference buffer sources 1.1 uA more than its
+2 uA sink. The channel bench reads the output's change then at 0.0009 nA at worst (ss_cold).
+
+Reads past the end of a transient
+---------------------------------
+
+An ``avg`` measure whose window lies beyond the end of a transient reads 0 in ngspice and raises
+no error, so a test-mode run cut short would have printed a test-mode difference of a full
+output. The test-mode bench counts a level as entered only when the run reached its last read.
+
+Operating point of a PWL source
+-------------------------------
+
+ngspice takes a transient's operating point from a source's dc value, not from its PWL value at
+time zero. The channel bench drives CH from one source for its DC points and its transient, so
+the source's dc value is set back to 0 before the transient starts from channel 1.
+
+What the gate overlap sees
+--------------------------
+
+With the interlock terms removed from ENIN and ENIN2 in a scratch copy at ss_cold, the channel
+bench still read no overlap of the VIN and VIN2 gates, and the gap between one drive falling and
+the other rising fell from 0.35 to 0.066 ns. The decode is break-before-make on its own gate
+delays at a CH edge, so the row gate_overlap holds the decode's order, and the interlock is
+what keeps the order when the gates' delays differ (a slow driver, a test-mode edge at the
+same time). No row is set on the gap itself.

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Plot the trimmed transfer at tt, ss_cold and ff_hot from a sign-off run's trim data.
+"""Plot the trimmed transfer of both channels at tt, ss_cold and ff_hot from a sign-off run's
+trim data.
 
-The trim bench reads each corner's code at 27 C and sweeps VIN at the trimmed code, at the
-corner's own temperature and supply.
+The trim bench reads each corner's code at 27 C through VFORCE and sweeps VIN, then VIN2, at
+the trimmed code, at the corner's own temperature and supply.
 """
 import os
 import subprocess
@@ -30,18 +31,19 @@ def main(argv):
         raise SystemExit("usage: plot_transfer.py RUN_FOLDER (for example build/signoff/orcvi)")
     run = argv[1]
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
-    for corner in CORNERS:
-        path = os.path.join(run, "spec", "trim", corner, "sweep.dat")
-        columns = measure.read_table(path)
-        vin = [v * 1e3 for v in measure.column(columns, "v-sweep")]
-        iout = [i * 1e9 for i in measure.column(columns, "iout")]
-        axes.plot(vin, iout, label=corner)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        for stem, style, channel in (("", "-", "VIN"), ("ch2_", "--", "VIN2")):
+            path = os.path.join(run, "spec", "trim", corner, stem + "sweep.dat")
+            columns = measure.read_table(path)
+            vin = [v * 1e3 for v in measure.column(columns, "v-sweep")]
+            iout = [i * 1e9 for i in measure.column(columns, "iout")]
+            axes.plot(vin, iout, color=colour, linestyle=style, label=f"{corner}, {channel}")
     axes.plot([820, 920], [10, 110], color="grey", linestyle=":", label="1 uA/V from 810 mV")
-    axes.set_xlabel("VIN (mV)")
+    axes.set_xlabel("VIN or VIN2 (mV)")
     axes.set_ylabel("IOUT (nA)")
     axes.set_title("Transfer after trim", fontsize=10)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.text(0.01, 0.01, f"signoff run, {run}, at {commit()}", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     os.makedirs(os.path.dirname(PNG), exist_ok=True)

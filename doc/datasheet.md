@@ -5,8 +5,9 @@ body-temperature sensor's 820 to 920 mV into 10 to 110 nA at 1 uA/V for a PPG cu
 
     IOUT = 1 uA/V x (VIN - VREF810),    VREF810 = 810 mV,
 
-so the 10 nA pedestal keeps the output off zero at an untrimmed negative offset. It runs on one
-supply of 1.62 to 1.98 V from 0 to 70 C. The gain is trimmed once on the tester through a 6-bit
+so the 10 nA pedestal keeps the output off zero at an untrimmed negative offset. A second
+sensor on VIN2 is converted in turn with the first, chosen by the static pin CH, with the same
+transfer. It runs on one supply of 1.62 to 1.98 V from 0 to 70 C. The gain is trimmed once on the tester through a 6-bit
 code, and a serial key opens a test mode in which the tester forces the input and reads internal
 nodes.
 
@@ -31,6 +32,13 @@ ICTRL = Iu (64 + code). Each string node has its own gate drive, a flipped volta
 compensated by a MOS capacitor on its drain. A wide-swing cascode mirror copies the pass current
 to IOUT, 1:1.
 
+VIN, VIN2 and VFORCE each have their own R2/R4 divider to VREFI, and the mux passes one divider
+node to OTA1's gate, where no current flows. CH low selects VIN and CH high VIN2. In test mode
+the VFORCE gate is on and both sensor gates are off, whatever CH says. Each gate's enable waits
+until the other two gates are off, so two dividers are never joined. Everything behind the
+input choice is shared, so the channels differ only by their dividers' ratio error, and one
+trim made through VFORCE serves both.
+
 The drawn V-to-I core holds OTA2 in 3,601 um2, the pseudo-resistor in 27,773 um2 and the mirror
 in 650 um2. The pseudo-resistor stays about nine times the area of a plain 1 MOhm res_high_po
 (about 3,000 um2): its replica string and servo are what make its value Vx/ICTRL exactly, so
@@ -44,6 +52,8 @@ that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
 | VIN | analog in | 0.82 to 0.92 V | sensor output, draws at most 0.21 uA |
 | VREF810 | analog in | 0.810 V | must source up to 0.32 uA |
 | VFORCE | analog in | 0.82 to 0.92 V in test mode | may be grounded in the product |
+| VIN2 | analog in | 0.82 to 0.92 V | second sensor, draws at most 0.17 uA, may be grounded while channel 1 converts |
+| CH | digital in | 1.8 V CMOS, static between readings | 0 converts VIN, 1 converts VIN2 |
 | IOUT | current out | 10 to 110 nA | into a node 0.3 to 0.6 V below VDD |
 | ATEST | analog out | selected node | for the tester's meter |
 | TRIM5 to TRIM0 | digital in | static | trim code, from the chip's fuses or registers |
@@ -56,7 +66,7 @@ that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
 |---|---|---|---|
 | VDD | 1.62 V | 1.80 V | 1.98 V |
 | Temperature | 0 C | 27 C | 70 C |
-| VIN | 0.82 V | | 0.92 V |
+| VIN, VIN2 | 0.82 V | | 0.92 V |
 | VREF810 | | 0.810 V | |
 | IOUT node | VDD - 0.6 V | VDD - 0.45 V | VDD - 0.3 V |
 | test_clk | | 1 MHz | 10 MHz (timing closed at 100 ns) |
@@ -187,8 +197,9 @@ loop-driven, so the tester's meter on ATEST moves no output.
    for at least one edge with test_en low, then test_en high for 17 rising edges with test_data
    1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, then test_en low with test_data low for the
    deciding edge. Levels are 0 and VDD.
-3. Check entry: with VIN at either end of its range, force VFORCE to the other end and see IOUT
-   follow VFORCE.
+3. Check entry: with VIN and VIN2 at either end of their range, force VFORCE to the other end
+   and see IOUT follow VFORCE. CH may be at either level, since test mode turns both sensor
+   gates off.
 4. Optionally send a select frame (2 edges, 01 for VSUB or 10 for VREFI) and read ATEST. VSUB less
    VREFI should be VFORCE less 810 mV within a few mV. Send 00 to release ATEST.
 5. Force VFORCE to 830 mV and then 910 mV, and read IOUT at each after it settles (allow 1 ms).
@@ -199,6 +210,14 @@ loop-driven, so the tester's meter on ATEST moves no output.
 7. Write the code to TRIM (fuses or register), force 830 and 910 mV again, and read IOUT.
 8. Leave test mode with any frame other than the key and a select frame (for example a single
    edge), or with rst_n.
+9. Where the tester drives VIN and VIN2, read each channel in normal mode: with CH low, VIN at
+   830 and 910 mV and VIN2 at the other end of the range, then the same with CH high on VIN2.
+   Allow 200 us after each CH change.
+
+One trim serves both channels. Channel 2's divider is not in the trim path, so its gain after
+trim differs from channel 1's by the ratio error of the two dividers, which the channel match
+row of the characteristics bounds. A tester that cannot drive VIN2 (the pin bonded to its sensor
+alone) skips step 9 for channel 2, which is then held by that row and not screened.
 
 Screening limits, each a reason to reject the die:
 
@@ -208,6 +227,7 @@ Screening limits, each a reason to reject the die:
 | 6 | tester.trim returns a code, and the code is 4 to 59 (4 codes left at either end) |
 | 7 | gain (I2 - I1)/80 mV within 1 uA/V ± 2% |
 | 7 | IOUT at 870 mV, interpolated from the two reads, within 54 to 66 nA |
+| 9 | each channel's gain within 1 uA/V ± 2%, and the two channels' reads at 910 mV within 0.5 nA of each other |
 
 The ± 2% screen leaves the rest of the 5% for temperature, supply and the string's drift after
 trim, whose simulated worst case is 1.08% over the mismatch samples.
