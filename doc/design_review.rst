@@ -294,7 +294,7 @@ sourcing two grounded dividers, an unselected pin above the supply, a CH step se
        sampled mode and channel rows kept with 30% margin.
      - Project rows ``testmode_match_mismatch`` and ``channel_match`` (0.5 nA at 3 sigma of 20
        samples) and ``offset_sigma_ch2``; goals on each leaf's area come with its layout.
-       State: STATE_DR25
+       State: met on the schematic: test mode against normal mode -0.30 to 0.24 nA and channel 2 less channel 1 -0.26 to 0.24 nA at 3 sigma about the mean, offset sigma 1.58 and 1.57 mV (``.ci/run`` on a clean clone of commit f4e33c4); orcvi_rnet is not drawn yet, so its area goal stands with its layout.
    * - DR26
      - a decode slip breaks the trim on the tester
      - Nothing checked test mode with CH high. A VIN2 gate enabled by CH alone joins the
@@ -306,5 +306,5 @@ sourcing two grounded dividers, an unselected pin above the supply, a CH step se
        end of the range from VFORCE.
      - Locked rows ``testmode_entry`` and ``testmode_match`` at both CH levels, row
        ``crosstalk`` at both levels, and the planted fault ``tests/faults/vin2_decode.patch``,
-       which drops the test-mode term from the VIN2 gate's decode. State: STATE_DR26
+       which drops the test-mode term from the VIN2 gate's decode. State: met: test mode entered, read at 830 and 910 mV and left at both CH levels at every corner, worst test-mode difference -0.00016 nA, crosstalk 0.00007 nA at worst, and the fault caught at every corner (``.ci/run`` on a clean clone of commit f4e33c4).
 

@@ -434,6 +434,14 @@ The sensor's divider draws 0.16 uA at 920 mV and a grounded divider 0.54 uA out 
 VFORCE and the unselected sensor both grounded the reference buffer sources 1.1 uA more than its
 2 uA sink. The channel bench reads the output's change then at 0.0009 nA at worst (ss_cold).
 
+Against the run of commit df47c73, three figures moved in ``.ci/run`` on a clean clone of commit
+f4e33c4. The subtractor's margin at ff_hot rose from 63.4 to 67.2 degrees, with less resistor
+capacitance on OTA1's inputs. The offset sigma of 50 samples fell from 1.96 to 1.57 or 1.58 mV:
+the netlist now holds 26 resistor segments in place of 24 and 40 more devices in the mux, so the
+same seeds draw a different set of values, and a sigma from 50 samples has a standard error of
+about 10%. The start
+from zero current at ss_cold took 360 us in place of 343 us.
+
 Reads past the end of a transient
 ---------------------------------
 

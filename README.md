@@ -32,54 +32,66 @@ through VFORCE serves both channels, which differ by their dividers' ratio error
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit df47c73 on 2026-12-25, whose run of
-signoff/orcvi.toml ended SIGNOFF PASS and whose run of signoff/orcvi_vi.toml ended SIGNOFF OPEN
-(one row pending, below). A later clean-clone `.ci/run` of commit d10b22f, which adds a guard to
-the kick bench, gave the same verdicts in 15 minutes and the same value for every row of the
-chain's configuration (compared in full), with the new row kick_landed (every kick reached its
-node) at 1 at every corner. OTA2, the pseudo-resistor and the mirror ran from their extracted
-layouts (capacitance only), with the pseudo-resistor's island junctions held in orcvi_vi; the
-other leaves ran from their schematics, which carry junction areas and wire-load estimates.
-Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with the
-temperature and supply points that each row names.
+Figures from `.ci/run` on a clean clone of commit f4e33c4 on 2026-12-25 (exit 0 in 22 minutes
+on 8 cores, with an empty HOME), whose run of signoff/orcvi.toml ended SIGNOFF PASS (62 of 62
+rows, 4 of 4 planted faults caught) and whose run of signoff/orcvi_vi.toml ended SIGNOFF OPEN (one
+row pending, below). OTA2, the pseudo-resistor and the mirror ran from their extracted layouts
+(capacitance only), with the pseudo-resistor's island junctions held in orcvi_vi; the other
+leaves ran from their schematics, which carry junction areas and wire-load estimates. Corners
+are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with the temperature and
+supply points that each row names. Channel 1 is VIN (CH low) and channel 2 VIN2 (CH high); a row
+that names no channel is channel 1's.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
-| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.59 nA | tt |
-| Output at 870 mV after trim at 27 C | 54 to 66 nA | 59.98 to 60.21 nA | ss_cold |
-| Full-scale gain error after trim, 0 to 70 C and supply | at most 5% | 0.43% | tt, 0 C, 1.98 V |
-| Gain error after trim (stretch) | at most 2% | 0.43% | tt, 0 C, 1.98 V |
+| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.60 nA | tt |
+| Output at 870 mV after trim at 27 C | 54 to 66 nA | 60.00 to 60.23 nA | ss_cold |
+| Full-scale gain error after trim, 0 to 70 C and supply | at most 5% | 0.42% | tt, 0 C, 1.98 V |
+| Gain error after trim (stretch) | at most 2% | 0.42% | tt, 0 C, 1.98 V |
 | Nonlinearity over 820 to 920 mV | at most 1 nA | 0.11 nA | ss_cold |
 | Output change for a load 0.3 to 0.6 V below VDD | at most 1 nA | 0.11 nA | ff_hot |
 | Trim codes left at either end | at least 4 | 18 | ss_cold |
 | Largest resistance step between codes | at most 3% | 1.56% | ff_hot |
 | Largest step, every one of 20 mismatch samples | at most 3% | 1.77% | ss_cold |
 | DAC monotonic, every one of 20 mismatch samples | every sample | every sample | tt and ss_cold |
-| Input-referred offset before trim, sigma of 50 samples | at most 3 mV | 1.96 mV | tt |
+| Input-referred offset before trim, sigma of 50 samples | at most 3 mV | 1.58 mV | tt |
 | Supply current | at most 30 uA | 10.5 uA | tt |
-| Phase margin, subtractor / V-to-I / reference / servo | at least 55 deg | 63.4 / 65.3 / 61.9 / 66.2 deg | ff_hot, ss_cold, ff_hot, ss_cold |
+| Phase margin, subtractor (both channels) / V-to-I / reference / servo | at least 55 deg | 67.2 / 65.3 / 61.6 / 66.2 deg | ff_hot, ss_cold, ff_hot, ss_cold |
 | Phase margin of the CTAT follower loop in the bias core | at least 55 deg | 66.1 deg | ff_hot |
 | Phase margin of the worst pseudo-resistor gate drive | at least 55 deg | 70.6 deg | ss_cold |
 | Peak loop gain of the bias core / start-up / core cascode | at most -6 dB | -9.0 / -90.6 / -33.0 dB | ss_cold, ff_hot, ss_cold |
-| Every kicked node rose by 1 uV to 10 mV (run of d10b22f) | 1 | 1 | every corner |
+| Every kicked node rose by 1 uV to 10 mV | 1 | 1 | every corner |
 | IOUT ripple 5 us after seven 2 nA, 20 ns kicks | at most 0.05 nA | 0.0021 nA | tt |
 | Swing of the worst gate drive after the kicks | at most 1 mV | 0.0005 mV | ss_cold |
 | Settling after a 10 us or 1 ms supply ramp | at most 1000 us | 498 us | ss_cold, 10 us ramp |
-| Settling from the zero-current bias state | at most 1000 us | 343 us | ss_cold |
+| Settling from the zero-current bias state | at most 1000 us | 360 us | ss_cold |
 | Pseudo-resistor string nonlinearity at 0, 27 and 70 C | at most 0.5 nA | 0.16 nA | ss_cold, 0 C |
 | Pseudo-resistor drift against 27 C at code 32 | at most 0.5% | 0.42% | ff_hot, 70 C |
 | Main string against replica, sigma of 20 samples | at most 2% | 1.46% | ss_cold |
-| Trim codes left, every one of 10 samples | at least 4 | 12 | ss_cold |
-| Gain error after trim, every one of 10 samples | at most 5% | 1.54% | ff_hot |
+| Trim codes left, every one of 10 samples | at least 4 | 11 | ss_cold |
+| Gain error after trim, every one of 10 samples | at most 5% | 1.32% | ff_hot |
 | Gain change from 1.62 to 1.98 V after the 1.80 V trim, 27 C | at most 0.5% | 0.20% | ff_hot |
 | Output change with VFORCE grounded, normal mode | at most 0.5 nA | -0.0005 nA | ss_cold |
-| Test mode against normal mode | at most 0.5 nA | 0.00001 nA | ss_cold |
-| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples | at most 0.5 nA | -0.18 to 0.15 nA | tt |
-| Test mode entered by the key, d_cosim of orcvi_tap | 1 | 1 | every corner |
-| Output change with VIN grounded, test mode | at most 0.5 nA | -0.001 nA | ss_cold |
+| Test mode against normal mode, worst of CH low and high | at most 0.5 nA | -0.00016 nA | ss_cold |
+| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples | at most 0.5 nA | -0.30 to 0.24 nA | tt |
+| Test mode entered by the key, trimmed through VFORCE and left, at CH low and high | 1 | 1 | every corner |
+| Output change with both sensors grounded, test mode | at most 0.5 nA | -0.0015 nA | ss_cold |
+| Channel 2 output at 870 mV, code 32, before trim | 54 to 66 nA | 59.60 nA | tt |
+| Channel 2 output at 870 mV after the trim through VFORCE | 54 to 66 nA | 60.00 to 60.23 nA | ss_cold |
+| Channel 2 gain error after trim, 0 to 70 C and supply | at most 5% | 0.42% | tt, 0 C, 1.98 V |
+| Channel 2 nonlinearity over 820 to 920 mV | at most 1 nA | 0.11 nA | ss_cold |
+| Channel 2 output change for a load 0.3 to 0.6 V below VDD | at most 1 nA | 0.11 nA | ff_hot |
+| Channel 2 offset before trim, sigma of 50 samples | at most 3 mV | 1.57 mV | tt |
+| Channel 2 less channel 1 at 920 mV, mean ± 3 sigma of 20 samples | within ± 0.5 nA | -0.26 to 0.24 nA | tt |
+| Output change while the unselected input sweeps 820 to 920 mV, CH low and high | at most 0.05 nA | 0.00007 nA | ss_cold |
+| Settling within 0.5 nA after a CH edge (VIN 820, VIN2 920 mV) | at most 200 us | 96 us | ss_cold |
+| Time the VIN and VIN2 gates are both on across the CH edges | 0 ns | 0 ns | every corner |
+| Channel 1 change with VIN2 and VFORCE grounded | within ± 0.5 nA | -0.0009 nA | ss_cold |
+| Channel 2 change with VIN and VFORCE grounded | within ± 0.5 nA | -0.0009 nA | ss_cold |
 | Model against transistors at 870 mV, code 32 | at most 1.5 nA | 0.044 nA | ff_hot |
+| Model against transistors at 870 mV, channel 2 | at most 1.5 nA | 0.044 nA | ff_hot |
 | Model against transistors at codes 0, 63 and the trimmed code | at most 1.5 nA | 0.16 nA | ss_cold |
-| Model output at 870 mV, code 32 | 54 to 66 nA | 59.59 nA | tt |
+| Model output at 870 mV, code 32 | 54 to 66 nA | 59.60 nA | tt |
 | Failed checks of the Verilator bench of orcvi_tap | 0 | 0 in 3,282 trials | |
 | Output bits unknown after reset in Icarus | 0 of at least 3 | 0 of 3 | |
 | Setup / hold slack of the routed orcvi_tap, slow corner, 5% derate | at least 0 ns | 68.05 / 0.92 ns | ss_100C_1v60, max RC |
@@ -88,15 +100,16 @@ temperature and supply points that each row names.
 | Derate applied by the timing | at least 5% | 5.0% | |
 
 Rows from the pseudo-resistor string to the VIN-grounded row, the gate-drive, loop-gain and kick
-rows, the model's code and output rows and the two DAC mismatch rows are the project's own. The
-four planted faults are caught: the start-up fault by startup_zero, the trim DAC with 48 base
-units by the model's output row, the wrapping edge counter by the logic bench, and the
-pseudo-resistor island out of its deep n-well by LVS. Every gate drive of the pseudo-resistor
-oscillated before its compensation was added, at -22.4 degrees of margin at tt, while every
-other row passed; the design notes give the cause, the fix and a table of every loop of the
-macro with its probe. The transfer after trim at the three corners, from the trim bench's data
-of that run (`python3 tools/plot_transfer.py RUN`, where RUN is the run's folder,
-build/signoff/orcvi):
+rows, every channel 2 row, the channel rows, the model's code and output rows and the two DAC
+mismatch rows are the project's own. The five planted faults are caught: the start-up fault by
+startup_zero, the trim DAC with 48 base units by the model's output row, the wrapping edge
+counter by the logic bench, the VIN2 gate's decode without its test-mode term by the test-mode
+entry at CH high, and the pseudo-resistor island out of its deep n-well by LVS. Every gate drive
+of the pseudo-resistor oscillated before its compensation was added, at -22.4 degrees of margin
+at tt, while every other row passed; the design notes give the cause, the fix and a table of
+every loop of the macro with its probe. The transfer of both channels after trim at the three
+corners, from the trim bench's data of that run (`python3 tools/plot_transfer.py RUN`, where RUN
+is the run's folder, build/signoff/orcvi):
 
 ![Transfer after trim](doc/transfer.png)
 
@@ -113,7 +126,9 @@ stays on the pending list. Areas: OTA2 3,601 um2 (goal 4,000), pseudo-resistor 2
 The datasheet (doc/datasheet.md) gives the pins, the integration requirements, the
 characteristics and the tester procedure. The records of the long sweeps are in doc/records/:
 every trim code at three corners, the model against the transistors over the input,
-temperature, supply and trim code at tt, and the trim yield of 1,000 model dies. Rows that are
+temperature, supply and trim code at tt, and the trim yield of 1,000 model dies. The trim-code
+and model-coverage records were made before the second channel and were not rerun since; the
+trim yield was rerun on the run named above, and covers channel 1. Rows that are
 not met yet are listed in `signoff/pending` with their reasons. The document Crossings of the
 ranges gives each block's shortest bench at the crossings of supply, temperature and passives.
 

@@ -49,10 +49,10 @@ that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply |
-| VIN | analog in | 0.82 to 0.92 V | sensor output, draws at most 0.21 uA |
-| VREF810 | analog in | 0.810 V | must source up to 0.32 uA |
+| VIN | analog in | 0.82 to 0.92 V | sensor output, draws at most 0.18 uA |
+| VREF810 | analog in | 0.810 V | must source up to 0.31 uA |
 | VFORCE | analog in | 0.82 to 0.92 V in test mode | may be grounded in the product |
-| VIN2 | analog in | 0.82 to 0.92 V | second sensor, draws at most 0.17 uA, may be grounded while channel 1 converts |
+| VIN2 | analog in | 0.82 to 0.92 V | second sensor, draws at most 0.18 uA, may be grounded while channel 1 converts |
 | CH | digital in | 1.8 V CMOS, static between readings | 0 converts VIN, 1 converts VIN2 |
 | IOUT | current out | 10 to 110 nA | into a node 0.3 to 0.6 V below VDD |
 | ATEST | analog out | selected node | for the tester's meter |
@@ -75,67 +75,87 @@ that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
 
 - rst_n must be held low by the chip's power-on reset until VDD is up. orcvi_tap has no reset of
   its own, so without it test_mode can start set and route the VFORCE divider into OTA1.
-- VREF810 must source up to 0.32 uA (ff_hot, VIN at 820 mV) with the 810 mV held. Its error
+- VREF810 must source up to 0.31 uA (ff_hot, VIN at 820 mV) with the 810 mV held. Its error
   enters the output at 1 nA/mV.
-- VFORCE may be left grounded in the product. Its divider then draws up to 0.70 uA out of the
+- VFORCE may be left grounded in the product. Its divider then draws up to 0.62 uA out of the
   pin, which the reference buffer supplies, and the output moves by less than 0.001 nA.
+- CH must be static while the front end reads. After a CH change the output is within 0.5 nA
+  of its final value in 96 us at worst (ss_cold), so the front end should wait 200 us.
+- The unselected sensor may be grounded or unpowered. Its divider then draws up to 0.62 uA out
+  of VREFI, and with VFORCE grounded as well the output moves by less than 0.001 nA.
 - The front end must hold IOUT's node between VDD - 0.6 V and VDD - 0.3 V.
 - The trim code must be static while the macro is in use. A change settles like a start-up.
-- The pin currents above are the transfer bench's vref810_ua, vin_ua and vforce_grounded_ua of
-  the sign-off run named under Electrical characteristics, worst of the three corners.
-- VIN, VREF810 and VFORCE were simulated through 1 kOhm of source impedance, VFORCE and ATEST
-  with 100 pF more, and the logic pins through 50 Ohm with 2 ns edges.
+- The pin currents above are the transfer bench's vref810_ua, vin_ua, vin2_ua and
+  vforce_grounded_ua of the sign-off run named under Electrical characteristics, worst of the
+  three corners.
+- VIN, VIN2, VREF810 and VFORCE were simulated through 1 kOhm of source impedance, VFORCE and
+  ATEST with 100 pF more, and the logic pins (CH among them) through 50 Ohm with 2 ns edges.
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit df47c73
+Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit f4e33c4
 on 2026-12-25 (SIGNOFF PASS), except where the row names another run. OTA2, the pseudo-resistor and the mirror
 ran from their extracted layouts (capacitance only) with the pseudo-resistor's island junctions,
 the other leaves from their schematics with junction areas and wire-load estimates. The corners
 are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff,
 1.98 V, 70 C, low resistors and capacitors). "After trim" means the tester's trim at 27 C and
-1.80 V, then the figure at the row's temperature and supply.
+1.80 V, then the figure at the row's temperature and supply. A row that names no channel is
+channel 1's (VIN, CH low); the trim is made through VFORCE and serves both channels.
 
 | Parameter | Limit | Typical (tt) | Worst | Worst at |
 |---|---|---|---|---|
-| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.59 nA | 59.59 nA | tt |
-| Output at 870 mV after trim | 54 to 66 nA | | 60.21 nA | ss_cold |
-| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | | 0.43% | tt, 0 C, 1.98 V |
-| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.54% | ff_hot |
-| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | | 0.20% | ff_hot |
-| Nonlinearity against the best-fit line, 820 to 920 mV | 1 nA | | 0.11 nA | ss_cold |
-| Output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | | 0.11 nA | ff_hot |
-| Trim codes left at either end | 4 | | 18 | ss_cold |
-| Trim codes left, every one of 10 mismatch samples | 4 | | 12 | ss_cold |
+| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.60 nA | 59.60 nA | tt |
+| Output at 870 mV after trim | 54 to 66 nA | 60.22 nA | 60.23 nA | ss_cold |
+| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | | 0.42% | tt, 0 C, 1.98 V |
+| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.32% | ff_hot |
+| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | 0.13% | 0.20% | ff_hot |
+| Nonlinearity against the best-fit line, 820 to 920 mV | 1 nA | 0.03 nA | 0.11 nA | ss_cold |
+| Output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | 0.03 nA | 0.11 nA | ff_hot |
+| Trim codes left at either end | 4 | 30 | 18 | ss_cold |
+| Trim codes left, every one of 10 mismatch samples | 4 | | 11 | ss_cold |
 | Largest resistance step between neighbouring codes | 3% | | 1.56% | ff_hot |
 | Largest DAC step, every one of 20 mismatch samples | 3% | | 1.77% | ss_cold |
 | DAC monotonic, every one of 20 mismatch samples | every sample | | every sample | tt and ss_cold |
-| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.96 mV | | tt |
+| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.58 mV | | tt |
 | Supply current | 30 uA | 10.5 uA | | tt |
-| Phase margin, subtractor loop | 55 deg | | 63.4 deg | ff_hot |
+| Phase margin, subtractor loop, either channel | 55 deg | 74.5 deg | 67.2 deg | ff_hot |
 | Phase margin, V-to-I loop | 55 deg | | 65.3 deg | ss_cold |
-| Phase margin, reference buffer loop | 55 deg | | 61.9 deg | ff_hot |
+| Phase margin, reference buffer loop | 55 deg | | 61.6 deg | ff_hot |
 | Phase margin, pseudo-resistor servo loop | 55 deg | | 66.2 deg | ss_cold |
 | Phase margin, CTAT follower loop of the bias | 55 deg | | 66.1 deg | ff_hot |
 | Phase margin, worst pseudo-resistor gate drive | 55 deg | | 70.6 deg | ss_cold |
 | Peak loop gain, bias core / start-up / core cascode | -6 dB | | -9.0 / -90.6 / -33.0 dB | ss_cold, ff_hot, ss_cold |
 | IOUT ripple 5 us after seven 2 nA, 20 ns kicks | 0.05 nA | | 0.0021 nA | tt |
-| Every kicked node rose by 1 uV to 10 mV (`.ci/run` of commit d10b22f, same figures otherwise) | 1 | | 1 | every corner |
+| Every kicked node rose by 1 uV to 10 mV | 1 | | 1 | every corner |
 | Settling after a 10 us or 1 ms supply ramp | 1000 us | | 498 us | ss_cold, 10 us ramp |
-| Settling from a zero-current bias state | 1000 us | | 343 us | ss_cold |
-| Test mode against normal mode, same input | 0.5 nA | 0 nA | 0.00001 nA | ss_cold |
-| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples | 0.5 nA | -0.18 to 0.15 nA | | tt |
+| Settling from a zero-current bias state | 1000 us | | 360 us | ss_cold |
+| Test mode against normal mode, same input, CH low and high | 0.5 nA | -0.0001 nA | -0.00016 nA | ss_cold |
+| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples, CH low and high | 0.5 nA | -0.30 to 0.24 nA | | tt |
+| Test mode entered, trimmed through VFORCE and left, CH low and high | every corner | entered | entered | every corner |
 | Output change with VFORCE grounded, normal mode | 0.5 nA | | -0.0005 nA | ss_cold |
-| Output change with VIN grounded, test mode | 0.5 nA | | -0.001 nA | ss_cold |
-| Model against transistors at 870 mV, code 32 | 1.5 nA | | 0.044 nA | ff_hot |
-| Model against transistors at 870 mV, codes 0 and 63 and the trimmed code | 1.5 nA | | 0.16 nA | ss_cold |
+| Output change with both sensors grounded, test mode | 0.5 nA | | -0.0015 nA | ss_cold |
+| Channel 2 output at 870 mV, code 32, before trim | 54 to 66 nA | 59.60 nA | 59.60 nA | tt |
+| Channel 2 output at 870 mV after trim | 54 to 66 nA | 60.22 nA | 60.23 nA | ss_cold |
+| Channel 2 full-scale gain error after trim, 0 to 70 C and supply | 5% | | 0.42% | tt, 0 C, 1.98 V |
+| Channel 2 nonlinearity, 820 to 920 mV | 1 nA | 0.03 nA | 0.11 nA | ss_cold |
+| Channel 2 output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | 0.03 nA | 0.11 nA | ff_hot |
+| Channel 2 offset before trim, sigma of 50 samples | 3 mV | 1.57 mV | | tt |
+| Channel 2 less channel 1 at 920 mV, mean ± 3 sigma of 20 mismatch samples | ± 0.5 nA | -0.26 to 0.24 nA | | tt |
+| Output change while the unselected input sweeps 820 to 920 mV, CH low and high | 0.05 nA | 0.00002 nA | 0.00007 nA | ss_cold |
+| Settling within 0.5 nA after a CH edge, VIN at 820 and VIN2 at 920 mV | 200 us | 84 us | 96 us | ss_cold |
+| Time the VIN and VIN2 gates are both on across the CH edges | 0 ns | 0 ns | 0 ns | every corner |
+| Channel 1 change at 870 mV with VIN2 and VFORCE grounded | ± 0.5 nA | -0.0002 nA | -0.0009 nA | ss_cold |
+| Channel 2 change at 870 mV with VIN and VFORCE grounded | ± 0.5 nA | -0.0002 nA | -0.0009 nA | ss_cold |
+| Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0004 nA | 0.044 nA | ff_hot |
+| Model against transistors at 870 mV, channel 2 | 1.5 nA | 0.0004 nA | 0.044 nA | ff_hot |
+| Model against transistors at 870 mV, codes 0 and 63 and the trimmed code | 1.5 nA | 0.13 nA | 0.16 nA | ss_cold |
 | Model against transistors, 820 to 920 mV, 0 to 70 C, supply, codes 0, 32, 33 (trimmed) and 63 | 1.5 nA | | 0.34 nA | tt, code 0, 0 C, 1.80 V |
 | Trim yield of 1,000 model dies, 5% after trim | | 100% | 100% | every corner |
 
-The first two model rows are the model bench of the same run. The third comes from the model
-coverage record (`make model-coverage`, model parameters from tt) and the fourth from the trim
-yield record (`make trim-yield`, on the model parameters and the mismatch spread of the same
-run), both in doc/records/. The untrimmed output at ss_cold and ff_hot (53.1 and 68.5 nA at
+The first three model rows are the model bench of the same run. The fourth comes from the model
+coverage record (`make model-coverage`, model parameters from tt, run before the second channel
+was added and not rerun since) and the fifth from the trim yield record (`make trim-yield`, on
+the model parameters and the mismatch spread of the same run), both in doc/records/. The untrimmed output at ss_cold and ff_hot (53.1 and 68.5 nA at
 code 32, from the model bench's transistor run) lies outside 54 to 66 nA before trim, which is
 what the trim is for; the tester's trim gives codes 45 and 20 there, and 33 at tt. The test-access logic closes timing with 68.05
 and 0.92 ns of setup and hold slack at the slow corner and 69.34 and 0.28 ns at the fast corner,
@@ -143,8 +163,9 @@ with a 5% derate and no routing violation.
 
 ## Curves
 
-Transfer after trim at the three corners, from the trim bench's data (`python3
-tools/plot_transfer.py RUN` on the run folder of the same sign-off):
+Transfer of both channels after the one trim through VFORCE at the three corners, from the trim
+bench's data (`python3 tools/plot_transfer.py RUN` on the run folder of the same sign-off). On
+nominal devices the two channels' curves lie on each other:
 
 ![Transfer after trim](transfer.png)
 
@@ -250,7 +271,11 @@ trim, whose simulated worst case is 1.08% over the mismatch samples.
   against transistors, sf and fs) ran once outside CI on nominal devices (Crossings of the
   ranges).
 - Antennas, the voltage across each device and electromigration are not checked.
-- The trim yield over model dies (`make trim-yield`) draws offset and string spread only.
+- The trim yield over model dies (`make trim-yield`) draws offset and string spread only, on
+  channel 1. The model coverage and every-trim-code records were made before the second channel
+  was added and were not rerun.
+- Channel 2's mismatch ran at tt only (its offset and the channel match); its trimmed gain error
+  was not sampled, because it differs from channel 1's by the channel match alone.
 - orcvi_tap was run as RTL (Verilator bench, Icarus reset test) and taken through the stock
   OpenROAD flow to routing, timed at ss_100C_1v60 and ff_n40C_1v95, which lie outside the
   macro's own supply and temperature range. The flow stops after routing: no GDS of the logic,
