@@ -489,8 +489,8 @@ def switch_record(taus=(10e-6, 20e-6), low_na=10.0, high_na=110.0, gate_delays=(
     return columns
 
 
-def channel_run(folder, monkeypatch, capsys, **switch):
-    write_table(str(folder / "channel_switch.dat"), switch_record(**switch))
+def channel_run(folder, monkeypatch, capsys, record=None, **switch):
+    write_table(str(folder / "channel_switch.dat"), record if record is not None else switch_record(**switch))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = measure.main(["measure.py", "channel"])
     captured = capsys.readouterr()
@@ -605,25 +605,22 @@ def test_drives_that_do_not_switch_give_no_overlap(tmp_path, monkeypatch, capsys
     write_channel_sweeps(tmp_path)
     record = switch_record()
     record["gate_in2"] = [0.0] * len(record["time"])
-    write_table(str(tmp_path / "channel_switch.dat"), record)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "channel"]) == 0
-    captured = capsys.readouterr()
-    assert "gate_overlap_ns" not in captured.out
-    assert "break_ns" not in captured.out
-    assert "switch_settle_us" in captured.out
+    status, figures, _ = channel_run(tmp_path, monkeypatch, capsys, record=record)
+    assert status == 0
+    assert "gate_overlap_ns" not in figures
+    assert "break_ns" not in figures
+    assert "switch_settle_us" in figures
 
 
 def test_coarse_steps_give_no_break(tmp_path, monkeypatch, capsys):
     write_channel_sweeps(tmp_path)
     record = switch_record()
     keep = [k for k, t in enumerate(record["time"]) if k % 20 == 0 or not 5e-6 < t < 5.01e-6]
-    write_table(str(tmp_path / "channel_switch.dat"), {name: [values[k] for k in keep] for name, values in record.items()})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "channel"]) == 0
-    captured = capsys.readouterr()
-    assert "break_ns" not in captured.out
-    assert "coarser" in captured.err
+    coarse = {name: [values[k] for k in keep] for name, values in record.items()}
+    status, figures, reasons = channel_run(tmp_path, monkeypatch, capsys, record=coarse)
+    assert status == 0
+    assert "break_ns" not in figures
+    assert "coarser" in reasons
 
 
 def test_channel_command_fails_without_the_switch(tmp_path, monkeypatch, capsys):
