@@ -113,9 +113,4 @@ XCCY CY VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 200 fF, dominant pole of th
 * MONITOR
 XMMONP VMON PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as XM3A
 XMMONN VMON VMON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XM1A, a copy of NG, so the ATEST load never reaches the core
-
-* WIRE LOAD ESTIMATES
-CW1 NG VSS 10f   $ wire load estimate, 80 um of met1 over the NMOS units
-CW2 PG VSS 20f   $ wire load estimate, 150 um of met1 to the output copies
-CW3 IVX VSS 5f   $ wire load estimate, 40 um of met1
 .ends orcvi_bias
