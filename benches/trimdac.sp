@@ -29,8 +29,14 @@ RT1 t1src t1 50
 RT0 t0src t0 50
 
 * DAC INTO THE PSEUDO-RESISTOR'S CONTROL PIN
+* In the macro ICTRL is the top of the replica string, held by the servo. An operating point of
+* the whole chain on its schematics at 870 mV and code 32, with 2 nA swept either way into
+* ICTRL, gave 798 mV and 4.8 kOhm at tt, 790 mV and 5.6 kOhm at ss_cold and 810 mV and 4.8 kOhm
+* at ff_hot. The 20 mV spread is far inside the DAC's compliance, so one level and one
+* resistance serve every corner.
 XDUT vdd 0 idac t5 t4 t3 t2 t1 t0 ictrl orcvi_trimdac
-VCTRL ictrl 0 0.8
+RCTRL ictrl ctrlsrc 5.1k
+VCTRL ctrlsrc 0 0.8
 
 .control
 set num_threads=1

@@ -5,8 +5,44 @@ import os
 
 BASE_UNITS = 64
 BITS = 6
+ROWS = 16
+COLUMNS = 12
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = os.path.join(ROOT, "spice", "orcvi_trimdac.spice")
+
+# UNIT ARRAY
+# Rows count from the bottom, columns from the left. Columns 1 and 2, 3 and 4, ... 9 and 10
+# share a drain, so each such pair is one net; columns 0 and 11 share theirs with the dummy at
+# the row end. The upper half is the lower half turned about the array's centre, so every net
+# has its centroid there; the one unit of bit 0 is matched by a spare unit on VDD.
+PAIR_NET = [2, 3, 0, 1, 4, 2, 0, 3]       # pair that holds bit 5 (bit 4 in rows 1 and 6)
+SINGLES = [("D3", "D4"), ("D0", "D5"), ("D4", "D3"), ("D5", "D1"),
+           ("D3", "D4"), ("D2", "D5"), ("D4", "D2"), ("D5", "D3")]
+SPARE = "VDD"
+
+
+def placement():
+    """Drain net of every unit, grid[row][column]."""
+    lower = []
+    for row in range(ROWS // 2):
+        pairs = []
+        first, second = ("IIN", "ICTRL") if row % 2 == 0 else ("ICTRL", "IIN")
+        others = [first, second, first, second]
+        for index in range(5):
+            if index == PAIR_NET[row]:
+                pairs.append("D4" if row in (1, 6) else "D5")
+            else:
+                pairs.append(others.pop(0))
+        left, right = SINGLES[row]
+        line = [left]
+        for net in pairs:
+            line += [net, net]
+        lower.append(line + [right])
+    grid = lower + [None] * (ROWS // 2)
+    for row in range(ROWS // 2):
+        turned = [SPARE if net == "D0" else net for net in reversed(lower[row])]
+        grid[ROWS - 1 - row] = turned
+    return grid
 
 
 def geometry(width):
@@ -15,11 +51,11 @@ def geometry(width):
     return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 
-def unit(name, drain, reason, cascode_reason="same as XD1C"):
-    """A unit and the wide device under it that holds its drain, both on IIN."""
-    return (f"{name} {name}M IIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 {geometry(2)}"
+def unit(name, drain, reason, cascode_reason="same as XD1C", gate="IIN"):
+    """A unit and the wide device under it that holds its drain, both on one gate."""
+    return (f"{name} {name}M {gate} VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 {geometry(2)}"
             f"   $ {reason}\n"
-            f"{name}C {drain} IIN {name}M VDD sky130_fd_pr__pfet_01v8 w=2 l=1 {geometry(2)}"
+            f"{name}C {drain} {gate} {name}M VDD sky130_fd_pr__pfet_01v8 w=2 l=1 {geometry(2)}"
             f"   $ {cascode_reason}")
 
 
@@ -45,6 +81,23 @@ def netlist():
         lines += ["", f"* BIT {bit} UNITS"]
         for index in range(1, 2 ** bit + 1):
             lines.append(unit(f"XU{bit}_{index}", f"D{bit}", "same as XD1"))
+
+    # Dummies that the layout draws and LVS keeps: the rows above and below the array share
+    # the units' gates, and each row ends in a dummy that is off and shares its end unit's drain.
+    grid = placement()
+    lines += ["", "* DUMMY UNITS"]
+    lines.append(unit("XSPARE", "VDD", "spare unit opposite bit 0, drain on VDD"))
+    for index in range(1, 2 * COLUMNS + 1):
+        reason = "row above or below the array, drain on VDD" if index == 1 else "same as XDR1"
+        lines.append(unit(f"XDR{index}", "VDD", reason))
+    ends = [("VDD", "VDD")] + [(line[0], line[-1]) for line in grid] + [("VDD", "VDD")]
+    count = 0
+    for left, right in ends:
+        for drain in (left, right):
+            count += 1
+            reason = ("row end, off, drain shared with the row's end unit" if count == 1
+                      else "same as XDE1")
+            lines.append(unit(f"XDE{count}", drain, reason, gate="VDD"))
 
     lines += ["", "* STEERING"]
     for bit in reversed(range(BITS)):
@@ -73,13 +126,7 @@ def netlist():
                      f"{geometry(0.84)}   $ same as XINP5")
         first = False
 
-    lines += [
-        "",
-        "* WIRE LOAD ESTIMATES",
-        "CW1 IIN VSS 30f   $ wire load estimate, 250 um of met1 over the unit gates",
-        "CW2 ICTRL VSS 15f   $ wire load estimate, 120 um of met1",
-        ".ends orcvi_trimdac",
-    ]
+    lines.append(".ends orcvi_trimdac")
     return "\n".join(lines) + "\n"
 
 
