@@ -309,6 +309,39 @@ def stability_figures(folder, loops=LOOPS, peak_loops=PEAK_LOOPS):
     return figures
 
 
+# REFERENCE BUFFER ALONE
+
+# The buffer's own bench runs normal mode and test mode with ATEST on VREFI, each at the three
+# input levels. The pass device's current into node A is 1 nA for each mV above 810 mV, and it
+# returns into VREFI through the pseudo-resistor of about 1 Mohm.
+REFBUF_LOOPS = {"ref": ("pm_deg", ("normal", "vrefi"))}
+REFBUF_RATIO = 7 / 8
+REFBUF_TOLERANCE_V = 0.010
+REFBUF_STRING_OHM = (0.5e6, 2e6)
+
+
+def refbuf_figures(folder):
+    """Worst margin of the buffer's loop over its load cases, once every case shows VREFI at 7/8
+    of VREF810 and the pseudo-resistor carrying the pass current."""
+    for mode in REFBUF_LOOPS["ref"][1]:
+        for point in POINTS:
+            path = os.path.join(folder, f"refbuf_op_{mode}_{point}.dat")
+            columns = read_table(path)
+            vrefi, vref, nodea = (column(columns, name) for name in ("vrefi", "vref", "nodea"))
+            if len(vrefi) != 1 or len(vref) != 1 or len(nodea) != 1:
+                raise MeasureError(f"{path}: one operating point expected")
+            error = vrefi[0] - REFBUF_RATIO * vref[0]
+            if abs(error) > REFBUF_TOLERANCE_V:
+                raise MeasureError(f"{path}: VREFI is {error * 1000:.1f} mV off 7/8 of VREF810, so the "
+                                   "buffer does not follow its divider")
+            string = (nodea[0] - vrefi[0]) / ((point - 810) * 1e-9)
+            low, high = REFBUF_STRING_OHM
+            if not low <= string <= high:
+                raise MeasureError(f"{path}: node A over VREFI reads {string / 1e6:.3g} Mohm, so the "
+                                   "pseudo-resistor does not carry the pass current")
+    return stability_figures(folder, REFBUF_LOOPS, {})
+
+
 # CHANNELS
 
 class NoFigure(Exception):
@@ -538,7 +571,7 @@ BENCHES = {
 
 
 def main(argv):
-    commands = ["transfer", "stability", "pseudor", "channel"] + list(BENCHES)
+    commands = ["transfer", "stability", "refbuf", "pseudor", "channel"] + list(BENCHES)
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: measure.py {{{'|'.join(commands)}}}", file=sys.stderr)
         return 2
@@ -549,6 +582,8 @@ def main(argv):
             result = transfer_files(folder)
         elif argv[1] == "stability":
             result = stability_figures(folder)
+        elif argv[1] == "refbuf":
+            result = refbuf_figures(folder)
         elif argv[1] == "pseudor":
             result = resistor_files(folder)
         elif argv[1] == "channel":

@@ -333,6 +333,101 @@ def test_core_loops_take_the_highest_point(tmp_path, worst_point):
     assert figures["start_gain_db"] == pytest.approx(-12.04, abs=0.01)
 
 
+# REFERENCE BUFFER
+
+def write_refbuf(folder, worst=None, pole=1e6, offset=0.0005, string=1.05e6):
+    """Loop runs and operating points of every load case, the worst case at pole 1e5."""
+    for mode in measure.REFBUF_LOOPS["ref"][1]:
+        for point in measure.POINTS:
+            write_loop(folder, "ref", mode, point, 1e5 if (mode, point) == worst else pole)
+            path = os.path.join(folder, f"refbuf_op_{mode}_{point}.dat")
+            vrefi = 0.70875 + offset
+            nodea = vrefi + string * (point - 810) * 1e-9
+            write_table(path, {"vdd": [1.8], "vrefi": [vrefi], "vref": [0.81], "nodea": [nodea]})
+
+
+def test_refbuf_known_margin(tmp_path):
+    write_refbuf(str(tmp_path), pole=1e5)
+    figures = measure.refbuf_figures(str(tmp_path))
+    assert list(figures) == ["pm_deg"]
+    assert figures["pm_deg"] == pytest.approx(51.83, abs=0.2)
+
+
+def test_refbuf_one_pole_margin(tmp_path):
+    write_refbuf(str(tmp_path))
+    for mode in measure.REFBUF_LOOPS["ref"][1]:
+        for point in measure.POINTS:
+            stem = tmp_path / f"stability_ref_{mode}_{point}"
+            frequency = [10.0 ** (step / 100) for step in range(0, 900)]
+            gains = [1e4 / (1 + 1j * f / 10) for f in frequency]
+            xv, yv, iy = [], [], []
+            for value in gains:
+                x, y, current = probe_runs(value * 2e-6, 1e-6, 1e-6)
+                xv.append(x)
+                yv.append(y)
+                iy.append(current)
+            write_table(str(stem) + "_v.dat", {"frequency": frequency, "xr": [v.real for v in xv],
+                                               "xi": [v.imag for v in xv], "yr": [v.real for v in yv],
+                                               "yi": [v.imag for v in yv]})
+            write_table(str(stem) + "_i.dat", {"frequency": frequency, "ir": [v.real for v in iy],
+                                               "ii": [v.imag for v in iy]})
+    assert measure.refbuf_figures(str(tmp_path))["pm_deg"] == pytest.approx(90.0, abs=0.2)
+
+
+@pytest.mark.parametrize("worst", [("normal", 820), ("vrefi", 920), ("normal", 920), ("vrefi", 820)])
+def test_refbuf_takes_the_worst_case(tmp_path, worst):
+    write_refbuf(str(tmp_path), worst=worst)
+    assert measure.refbuf_figures(str(tmp_path))["pm_deg"] == pytest.approx(51.83, abs=0.2)
+
+
+@pytest.mark.parametrize("run", ["stability_ref_normal_870_v", "stability_ref_vrefi_920_i",
+                                 "refbuf_op_vrefi_820"])
+def test_refbuf_refuses_a_missing_run(tmp_path, run):
+    write_refbuf(str(tmp_path))
+    os.remove(tmp_path / f"{run}.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.refbuf_figures(str(tmp_path))
+
+
+def test_refbuf_refuses_a_garbled_run(tmp_path):
+    write_refbuf(str(tmp_path))
+    (tmp_path / "stability_ref_vrefi_870_v.dat").write_text(" frequency xr xi yr yi\n 1 2 x 4 5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.refbuf_figures(str(tmp_path))
+
+
+def test_refbuf_refuses_a_loop_that_never_crosses(tmp_path):
+    write_refbuf(str(tmp_path))
+    write_loop(str(tmp_path), "ref", "normal", 870, 1e6, unity=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.refbuf_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_refbuf_refuses_a_buffer_that_does_not_follow(tmp_path, offset):
+    write_refbuf(str(tmp_path), offset=offset)
+    with pytest.raises(measure.MeasureError):
+        measure.refbuf_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("string", [0.2e6, 4e6, -1e6])
+def test_refbuf_refuses_a_string_without_the_pass_current(tmp_path, string):
+    write_refbuf(str(tmp_path), string=string)
+    with pytest.raises(measure.MeasureError):
+        measure.refbuf_figures(str(tmp_path))
+
+
+def test_refbuf_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "refbuf"]) == 1
+    assert capsys.readouterr().out == ""
+    write_refbuf(str(tmp_path), worst=("vrefi", 870))
+    assert measure.main(["measure.py", "refbuf"]) == 0
+    printed = capsys.readouterr().out.split()
+    assert printed[:2] == ["pm_deg", "="]
+    assert float(printed[2]) == pytest.approx(51.83, abs=0.2)
+
+
 # COMMAND LINE
 
 def test_command_fails_without_data(tmp_path, monkeypatch, capsys):
