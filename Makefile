@@ -26,7 +26,7 @@ sim: setup build layout
 	signoff run $(CONFIG)
 
 layout:
-	"$${PYTHON_EXE:-python3}" layout/orcvi_vi.py
+	"$${PYTHON_EXE:-python3}" layout/leaves.py
 
 # Verilator bench of orcvi_tap around the model, and its Icarus reset test, in build/logic
 logic:

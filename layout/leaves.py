@@ -6,10 +6,11 @@ import importlib
 import klayout.db as db
 
 OUT = os.path.join("build", "gds")
-GAP = 10.0    # between leaves in the top cell
+GAP = 10.0    # between leaves on the sheet
 
 # Leaves left to right, each drawn by the module of its own name
-LEAVES = ["orcvi_ota2", "orcvi_pseudor", "orcvi_mirror"]
+LEAVES = ["orcvi_ota2", "orcvi_pseudor", "orcvi_mirror", "orcvi_bias", "orcvi_trimdac", "orcvi_refbuf"]
+SHEET = "orcvi_leaves"
 
 
 def write(layout, cell, path):
@@ -24,7 +25,7 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("orcvi_vi")
+    top = layout.create_cell(SHEET)
 
     x = 0.0
     for name in LEAVES:
@@ -36,8 +37,8 @@ def main():
         write(layout, cell, os.path.join(OUT, f"{name}.gds"))
         x += box.width() + GAP
 
-    write(layout, top, os.path.join(OUT, "orcvi_vi.gds"))
-    print(f"wrote {OUT}/orcvi_vi.gds with {', '.join(LEAVES)}")
+    write(layout, top, os.path.join(OUT, f"{SHEET}.gds"))
+    print(f"wrote {OUT}/{SHEET}.gds with {', '.join(LEAVES)}")
 
 
 if __name__ == "__main__":

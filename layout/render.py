@@ -5,8 +5,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = os.path.join("build", "gds", "orcvi_vi.gds")
-PNG = os.path.join("doc", "orcvi_vi_layout.png")
+GDS = os.path.join("build", "gds", "orcvi_leaves.gds")
+PNG = os.path.join("doc", "orcvi_leaves.png")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 WIDTH, HEIGHT = 1200, 500
 CAPTION = (235, 5)    # a layer of its own, so the caption can't merge with a label
