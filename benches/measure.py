@@ -2,6 +2,7 @@
 import cmath
 import math
 import os
+import re
 import sys
 
 
@@ -570,8 +571,138 @@ BENCHES = {
 }
 
 
+# NOISE SHARES
+
+NOISE_BLOCKS = [
+    ("ota1", "xdut.xota1."),
+    ("ota2", "xdut.xvi.xota2."),
+    ("pseudor", "xdut.xvi.xpr."),
+    ("mirror", "xdut.xvi.xmir."),
+    ("wells", "xdut.xvi.xwells."),
+    ("bias_dac", "xdut.xbias."),
+    ("bias_dac", "xdut.xdac."),
+    ("refbuf", "xdut.xref."),
+    ("follower", "xdut.xsf."),
+    ("mux", "xdut.xmux."),
+    ("dividers", "xdut.xnet."),
+]
+DRIVE_NET = re.compile(r"^([dtuhs][ar]\d|pb)$")
+SERVO_NETS = {"sx", "stail", "servo"}
+
+
+def read_noise_totals(path):
+    """Each device's output noise over the band, from ngspice's 'print all' of the integrated
+    plot, as a dictionary of device paths, and the total."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no noise file {path}")
+    devices, total = {}, None
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"(\S+) = (\S+)", line.strip())
+            if not match:
+                raise MeasureError(f"{path} line {number}: no 'name = number'")
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: {text!r} is no number") from None
+            if not math.isfinite(value) or value < 0:
+                raise MeasureError(f"{path} line {number}: {text} is no noise")
+            if name == "onoise_total":
+                total = value
+                continue
+            part = re.fullmatch(r"onoise_total[._](\S+)", name)
+            if not part:
+                continue
+            device = noise_device(part.group(1))
+            if device:
+                devices[device] = devices.get(device, 0.0) + value ** 2
+    if total is None:
+        raise MeasureError(f"{path} holds no onoise_total")
+    if not devices:
+        raise MeasureError(f"{path} holds no device's noise")
+    return {name: math.sqrt(power) for name, power in devices.items()}, total
+
+
+def noise_device(name):
+    """Path of the device for a device total, None for a part of one (its flicker, thermal or
+    channel term)."""
+    fields = name.split(".")
+    if fields[0] == "m" and len(fields) > 2 and fields[-1].startswith("msky130"):
+        return "m:" + ".".join(fields[1:-1])
+    if fields[0] == "r" and len(fields) > 2 and fields[-1] in ("rbody", "rhead"):
+        return "r:" + ".".join(fields[1:-1])
+    if fields[0] == "d" and len(fields) > 2 and fields[-1] == "d1":
+        return "d:" + ".".join(fields[1:-1])
+    if len(fields) == 1 and re.fullmatch(r"[rd][a-z0-9_]+", name) and not re.search(
+            r"_(thermal|1overf|id|rs)$", name):
+        return name[0] + ":" + name
+    return None
+
+
+def subcircuit_nets(path, name):
+    """Instance name to its nets, lower case, for one subcircuit of a netlist."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no netlist {path}")
+    nets, inside = {}, False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.lower().split()
+            if not fields:
+                continue
+            if fields[0] == ".subckt":
+                inside = len(fields) > 1 and fields[1] == name
+            elif fields[0] == ".ends":
+                inside = False
+            elif inside and fields[0][0] in "xmrcd":
+                nets[fields[0]] = [field for field in fields[1:] if "=" not in field][:-1]
+    if not nets:
+        raise MeasureError(f"{path} has no subcircuit {name}")
+    return nets
+
+
+def noise_shares(devices, total, pseudor_nets):
+    """Output noise over the band of each block in pA rms. Poly resistors are one share of
+    their own, and the pseudo-resistor splits into its gate drives, its servo and its cells."""
+    powers = {}
+    for device, value in devices.items():
+        kind, path = device.split(":", 1)
+        if not path.startswith("xdut."):
+            block = "bench"
+        elif kind == "r":
+            block = "resistors"
+        else:
+            block = next((name for name, prefix in NOISE_BLOCKS if path.startswith(prefix)), None)
+            if block is None:
+                raise MeasureError(f"device {path} lies in no block")
+            if block == "pseudor":
+                instance = path[len("xdut.xvi.xpr."):].split(".")[0]
+                if instance not in pseudor_nets:
+                    raise MeasureError(f"no instance {instance} in the pseudo-resistor's netlist")
+                nets = set(pseudor_nets[instance])
+                if any(DRIVE_NET.match(net) for net in nets):
+                    block = "drives"
+                elif nets & SERVO_NETS:
+                    block = "servo"
+                else:
+                    block = "cells"
+        powers[block] = powers.get(block, 0.0) + value ** 2
+    summed = math.sqrt(sum(powers.values()))
+    if total <= 0 or abs(summed / total - 1) > 0.01:
+        raise MeasureError(f"the devices' noise adds to {summed:g}, not to the total {total:g}")
+    return {f"share_{block}_pa": math.sqrt(power) * 1e12 for block, power in powers.items()}
+
+
+def noise_files(folder):
+    devices, total = read_noise_totals(os.path.join(folder, "noise_shares.txt"))
+    nets = subcircuit_nets(os.path.join(folder, "cells.spice"), "orcvi_pseudor")
+    return noise_shares(devices, total, nets)
+
+
 def main(argv):
-    commands = ["transfer", "stability", "refbuf", "pseudor", "channel"] + list(BENCHES)
+    commands = ["transfer", "stability", "refbuf", "pseudor", "channel", "noise"] + list(BENCHES)
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: measure.py {{{'|'.join(commands)}}}", file=sys.stderr)
         return 2
@@ -586,6 +717,8 @@ def main(argv):
             result = refbuf_figures(folder)
         elif argv[1] == "pseudor":
             result = resistor_files(folder)
+        elif argv[1] == "noise":
+            result = noise_files(folder)
         elif argv[1] == "channel":
             result, reasons = channel_files(folder)
         else:

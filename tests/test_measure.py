@@ -742,3 +742,99 @@ def test_channel_command_fails_without_ch_edges(tmp_path, monkeypatch, capsys):
     write_table(str(tmp_path / "channel_switch.dat"), record)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "channel"]) == 1
+
+
+# NOISE SHARES
+
+PSEUDOR_NETLIST = """.subckt orcvi_pseudor VDD VSS A B ICTRL IVX IBIAS SERVO VC
+X1 A GA1 MA1 MA1 sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=4 l=16
+X2 DA0 NA1 SA0 SA0 sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=8 l=8
+X3 SERVO ICTRL stail VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=8 l=8
+.ends orcvi_pseudor
+"""
+
+
+def noise_lines(devices):
+    """ngspice's print of an integrated noise plot, with each device's parts after it."""
+    total = math.sqrt(sum(value ** 2 for value in devices.values()))
+    lines = [f"onoise_total = {total:.10e}"]
+    for name, value in devices.items():
+        lines.append(f"onoise_total{name} = {value:.10e}")
+        if name.startswith(".m."):
+            lines.append(f"onoise_total{name}.1overf = {value:.10e}")
+            lines.append(f"onoise_total{name}.id = 0.0000000000e+00")
+        else:
+            lines.append(f"onoise_total{name}_thermal = {value:.10e}")
+            lines.append(f"onoise_total{name}_1overf = 0.0000000000e+00")
+    return "\n".join(lines) + "\n"
+
+
+def write_noise(folder, devices):
+    (folder / "noise_shares.txt").write_text(noise_lines(devices))
+    (folder / "cells.spice").write_text(PSEUDOR_NETLIST)
+
+
+NOISE_DEVICES = {
+    ".m.xdut.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt": 3e-12,
+    ".m.xdut.xota1.xm2.msky130_fd_pr__nfet_01v8_lvt": 4e-12,
+    ".m.xdut.xbias.xmidac.msky130_fd_pr__nfet_01v8": 12e-12,
+    ".m.xdut.xvi.xpr.x1.msky130_fd_pr__nfet_01v8_lvt": 2e-12,
+    ".m.xdut.xvi.xpr.x2.msky130_fd_pr__nfet_01v8_lvt": 6e-12,
+    ".m.xdut.xvi.xpr.x3.msky130_fd_pr__nfet_01v8": 1e-12,
+    "_r.xdut.xnet.xr2a1.rbody": 0.5e-12,
+    "_r.xdut.xbias.xrcore.rbody": 0.5e-12,
+    "_rsense": 0.1e-12,
+}
+
+
+def test_noise_shares_known_answer(tmp_path):
+    write_noise(tmp_path, NOISE_DEVICES)
+    figures = measure.noise_files(str(tmp_path))
+    assert figures["share_ota1_pa"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["share_bias_dac_pa"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["share_cells_pa"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["share_drives_pa"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["share_servo_pa"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["share_resistors_pa"] == pytest.approx(math.sqrt(0.5), rel=1e-6)
+    assert figures["share_bench_pa"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_noise_shares_follow_the_devices_not_their_order(tmp_path):
+    reordered = dict(reversed(list(NOISE_DEVICES.items())))
+    write_noise(tmp_path, reordered)
+    figures = measure.noise_files(str(tmp_path))
+    assert figures["share_drives_pa"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["share_cells_pa"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_noise_shares_refuse_a_total_they_do_not_add_to(tmp_path):
+    write_noise(tmp_path, NOISE_DEVICES)
+    path = tmp_path / "noise_shares.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = "onoise_total = 4.0000000000e-11"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_files(str(tmp_path))
+
+
+def test_noise_shares_refuse_a_device_in_no_block(tmp_path):
+    write_noise(tmp_path, {".m.xdut.xnew.xm1.msky130_fd_pr__nfet_01v8": 1e-12})
+    with pytest.raises(measure.MeasureError):
+        measure.noise_files(str(tmp_path))
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total = 1e-11\n", "onoise_total = abc\n",
+                                  "onoise_total 1e-11\n"])
+def test_noise_shares_refuse_garbled_files(tmp_path, text):
+    (tmp_path / "noise_shares.txt").write_text(text)
+    (tmp_path / "cells.spice").write_text(PSEUDOR_NETLIST)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_files(str(tmp_path))
+
+
+def test_noise_shares_refuse_missing_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_files(str(tmp_path))
+    (tmp_path / "noise_shares.txt").write_text(noise_lines(NOISE_DEVICES))
+    with pytest.raises(measure.MeasureError):
+        measure.noise_files(str(tmp_path))
