@@ -20,8 +20,12 @@ SUPPLY_LOW = 1.62
 SUPPLY_HIGH = 1.98
 
 # A core unit of the bias, whose working point neither the code nor the input moves. Its
-# threshold, read at 27 C and 1.80 V in both decks, shows that they drew the same mismatch.
-WITNESS = "@m.xdut.xbias.xm1a.msky130_fd_pr__nfet_01v8[vth]"
+# threshold, read at 27 C and 1.80 V in both decks, shows that they drew the same mismatch. An
+# extracted bias names its devices by number, so the unit is looked up in the run's netlist.
+WITNESS_CELL = "orcvi_bias"
+WITNESS_PATH = "xdut.xbias"
+WITNESS_MODEL = "sky130_fd_pr__nfet_01v8"
+WITNESS_SIZE = {"w": 2.0, "l": 8.0}
 WITNESS_TOLERANCE_MV = 0.01
 LIMITS = os.path.join(ROOT, "signoff", "orcvi.limits.toml")
 
@@ -95,8 +99,32 @@ quit
 """
 
 
-def witness_line():
-    return f"op\nlet witness_mv = {WITNESS} * 1000\nprint witness_mv"
+def witness_name(netlist):
+    """Threshold of the first core unit of the bias in the netlist, as ngspice names it."""
+    if not os.path.isfile(netlist):
+        raise measure.MeasureError(f"no netlist {netlist}")
+    inside = False
+    with open(netlist) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt":
+                inside = len(fields) > 1 and fields[1] == WITNESS_CELL
+            elif fields[0].lower() == ".ends":
+                inside = False
+            elif inside and fields[0][0] in "xX" and WITNESS_MODEL in fields:
+                sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+                try:
+                    if all(abs(float(sizes[key]) - value) < 1e-9 for key, value in WITNESS_SIZE.items()):
+                        return f"@m.{WITNESS_PATH}.{fields[0].lower()}.m{WITNESS_MODEL}[vth]"
+                except (KeyError, ValueError):
+                    raise measure.MeasureError(f"{netlist}: no size on {fields[0]}") from None
+    raise measure.MeasureError(f"{netlist} has no {WITNESS_MODEL} w=2 l=8 in {WITNESS_CELL}")
+
+
+def witness_line(netlist):
+    return f"op\nlet witness_mv = {witness_name(netlist)} * 1000\nprint witness_mv"
 
 
 def read_witness(folder, name):
@@ -127,7 +155,7 @@ def simulate(name, text, folder):
 def tester_code(folder, header_path, netlist):
     header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
     analyses = (f"dc VFORCES {FORCE_LOW} {FORCE_HIGH} {FORCE_HIGH - FORCE_LOW:.3f}\n"
-                "let iout = i(VLOAD)\nwrdata trimread.dat iout\n" + witness_line())
+                "let iout = i(VLOAD)\nwrdata trimread.dat iout\n" + witness_line(netlist))
     simulate("trimread", deck(header, netlist, 32, True, analyses), folder)
     columns = measure.read_table(os.path.join(folder, "trimread.dat"))
     volts = measure.column(columns, "v-sweep")
@@ -207,7 +235,7 @@ def trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply=False,
         analyses += second_channel_analyses(vdd, full)
     if supply:
         analyses += supply_sweeps() + "\n"
-    analyses += (f"alterparam vdd={TRIM_VDD}\nreset\noption temp={TRIM_TEMP:g}\n" + witness_line())
+    analyses += (f"alterparam vdd={TRIM_VDD}\nreset\noption temp={TRIM_TEMP:g}\n" + witness_line(netlist))
     simulate("trimmed", deck(header, netlist, code, False, analyses), folder)
     figures = channel_figures(folder, "", full)
     if second:

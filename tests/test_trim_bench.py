@@ -77,6 +77,51 @@ def test_witness_missing_doubled_or_garbled_fails(tmp_path, text):
         bench.read_witness(str(tmp_path), "trimmed")
 
 
+SCHEMATIC_BIAS = """.subckt orcvi_ota1 VDD VSS INP INN OUT IBIAS
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends orcvi_ota1
+.subckt orcvi_bias VDD VSS IOTA1 NG
+XSS S NG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1A NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
+.ends orcvi_bias
+"""
+
+EXTRACTED_BIAS = """.subckt orcvi_bias VDD VSS IOTA1 NG
+X0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=8
+X1 pg NGC rs VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=8
+X2 VSS VMON VMON VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=8
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, name", [
+    (SCHEMATIC_BIAS, "@m.xdut.xbias.xm1a.msky130_fd_pr__nfet_01v8[vth]"),
+    (EXTRACTED_BIAS, "@m.xdut.xbias.x1.msky130_fd_pr__nfet_01v8[vth]"),
+])
+def test_witness_is_the_first_core_unit_of_the_bias(tmp_path, text, name):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    assert bench.witness_name(str(path)) == name
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SCHEMATIC_BIAS.replace("XM1A NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8", "XM1A NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8"),
+    SCHEMATIC_BIAS.replace(".subckt orcvi_bias", ".subckt orcvi_other"),
+    EXTRACTED_BIAS.replace("as=0.29 ps=2.29 w=2", "as=0.29 ps=2.29 w=two"),
+])
+def test_witness_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        bench.witness_name(str(path))
+
+
+def test_witness_needs_the_netlist(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bench.witness_name(str(tmp_path / "cells.spice"))
+
+
 def test_same_draw_passes_equal_thresholds():
     bench.same_draw(412.3456, 412.3456)
 
