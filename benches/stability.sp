@@ -158,6 +158,7 @@ foreach selection 0 4 1 2 3
         alter VSENSE dc=0.87
       end
     end
+    * Each AC plot holds every node of the extracted leaves, so it is dropped once written.
     foreach loop $loops
       alter VZ$loop acmag=1
       ac dec 20 0.1 1g
@@ -166,12 +167,14 @@ foreach selection 0 4 1 2 3
       let yr = real(v({$loop}_y))
       let yi = imag(v({$loop}_y))
       wrdata stability_{$loop}_{$mode}_{$point}_v.dat xr xi yr yi
+      destroy all
       alter VZ$loop acmag=0
       alter IZ$loop acmag=1
       ac dec 20 0.1 1g
       let ir = -real(i(VZ$loop))
       let ii = -imag(i(VZ$loop))
       wrdata stability_{$loop}_{$mode}_{$point}_i.dat ir ii
+      destroy all
       alter IZ$loop acmag=0
     end
   end
