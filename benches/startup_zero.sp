@@ -38,12 +38,12 @@ set working = $&iout_op
 tran 0.5u 1.5m 0 2u
 let error = abs(i(VLOAD) - $working)
 let error_start = error[0]
-meas tran t_settled when error=1e-9 cross=last
 let error_end = error[length(error) - 1]
 if error_start < 1e-9
   echo the initial conditions left the output at its working point
 else
   if error_end < 1e-9
+    meas tran t_settled when error=1e-9 cross=last
     let settle_us = t_settled * 1e6
     print settle_us
   else
