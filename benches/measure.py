@@ -97,10 +97,19 @@ def transfer_figures(vin, iout, reference=0.810, middle=0.870, low=0.820):
     }
 
 
+def mismatch_sample(folder):
+    """True when the deck's two equal probe resistors drew different values, which only a
+    mismatch sample does."""
+    ratios = column(read_table(os.path.join(folder, "transfer_probe.dat")), "probe_ratio")
+    if len(ratios) != 1 or ratios[0] <= 0:
+        raise MeasureError(f"the mismatch probe gave {ratios}, not one positive ratio")
+    return abs(ratios[0] - 1) > 1e-9
+
+
 def transfer_files(folder):
     """Transfer figures of both channels, the second's named ch2_, the output with VIN2
-    selected less that with VIN selected, both at 920 mV, and the output's shift at 870 mV with
-    VFORCE grounded."""
+    selected less that with VIN selected, both at 920 mV, and, at a corner, the output's shift
+    at 870 mV with VFORCE grounded."""
     columns = read_table(os.path.join(folder, "transfer.dat"))
     vin, iout = column(columns, "v-sweep"), column(columns, "iout")
     figures = transfer_figures(vin, iout)
@@ -108,6 +117,8 @@ def transfer_files(folder):
     vin2, iout2 = column(second, "v-sweep"), column(second, "iout")
     figures.update({"ch2_" + name: value for name, value in transfer_figures(vin2, iout2).items()})
     figures["channel_delta_na"] = (value_at(vin2, iout2, 0.920) - value_at(vin, iout, 0.920)) * 1e9
+    if mismatch_sample(folder):
+        return figures
     grounded = read_table(os.path.join(folder, "transfer_grounded.dat"))
     middle = value_at(column(grounded, "v-sweep"), column(grounded, "iout"), 0.870) * 1e9
     figures["grounded_iout_mid_na"] = middle
@@ -199,6 +210,14 @@ def resistor_files(folder):
     value_27 = resistor_figures(column(reference, "vab"), column(reference, "iab"))["pr_r_mohm"]
     figures["pr_drift_pct"] = abs(figures["pr_r_mohm"] / value_27 - 1) * 100
     return figures
+
+
+def tracking_files(folder):
+    """Main string against its replica at the run's temperature, from the tracking bench."""
+    columns = read_table(os.path.join(folder, "pseudor_track.dat"))
+    main = resistor_figures(column(columns, "vab"), column(columns, "iab"))["pr_r_mohm"]
+    replica = replica_value(column(columns, "vrep"), column(columns, "irep"))
+    return {"pr_r_mohm": main, "pr_replica_mohm": replica, "pr_track_pct": tracking(main, replica)}
 
 
 # LOOP GAIN
@@ -702,7 +721,7 @@ def noise_files(folder):
 
 
 def main(argv):
-    commands = ["transfer", "stability", "refbuf", "pseudor", "channel", "noise"] + list(BENCHES)
+    commands = ["transfer", "stability", "refbuf", "pseudor", "pseudor_track", "channel", "noise"] + list(BENCHES)
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: measure.py {{{'|'.join(commands)}}}", file=sys.stderr)
         return 2
@@ -717,6 +736,8 @@ def main(argv):
             result = refbuf_figures(folder)
         elif argv[1] == "pseudor":
             result = resistor_files(folder)
+        elif argv[1] == "pseudor_track":
+            result = tracking_files(folder)
         elif argv[1] == "noise":
             result = noise_files(folder)
         elif argv[1] == "channel":

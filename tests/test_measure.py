@@ -189,6 +189,25 @@ def test_tracking_sign_and_size(tmp_path):
     assert measure.resistor_files(str(tmp_path))["pr_track_pct"] == pytest.approx(-3.846, rel=1e-3)
 
 
+def test_tracking_bench_sign_and_size(tmp_path):
+    volts = [0.005 * step for step in range(1, 23)]
+    write_table(str(tmp_path / "pseudor_track.dat"), string_table(volts, 1.02e6, 1.0e6))
+    figures = measure.tracking_files(str(tmp_path))
+    assert figures["pr_r_mohm"] == pytest.approx(1.02, rel=1e-6)
+    assert figures["pr_track_pct"] == pytest.approx(2.0, rel=1e-6)
+    write_table(str(tmp_path / "pseudor_track.dat"), string_table(volts, 1.0e6, 1.04e6))
+    assert measure.tracking_files(str(tmp_path))["pr_track_pct"] == pytest.approx(-3.846, rel=1e-3)
+
+
+def test_tracking_bench_needs_its_file_and_the_replica(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.tracking_files(str(tmp_path))
+    volts = [0.005 * step for step in range(1, 23)]
+    write_table(str(tmp_path / "pseudor_track.dat"), {"vab": volts, "iab": [v / 1.0e6 for v in volts]})
+    with pytest.raises(measure.MeasureError):
+        measure.tracking_files(str(tmp_path))
+
+
 def test_tracking_needs_the_replica(tmp_path):
     volts = [0.005 * step for step in range(1, 23)]
     write_table(str(tmp_path / "pseudor_27.dat"), string_table(volts, 1.0e6))
@@ -443,6 +462,7 @@ def write_transfer(folder, second_offset=0.8115, second_gain=1e-6):
     write_table(str(folder / "transfer2.dat"),
                 {"v-sweep": second, "iout": [second_gain * (v - second_offset) for v in second]})
     write_table(str(folder / "transfer_grounded.dat"), {"v-sweep": VIN, "iout": [1e-6 * (v - 0.8125) for v in VIN]})
+    write_table(str(folder / "transfer_probe.dat"), {"probe_ratio": [1.0]})
 
 
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
@@ -474,6 +494,39 @@ def test_command_fails_without_the_grounded_sweep(tmp_path, monkeypatch):
     (tmp_path / "transfer_grounded.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "transfer"]) == 1
+
+
+def test_mismatch_sample_needs_no_grounded_sweep(tmp_path, monkeypatch, capsys):
+    write_transfer(tmp_path)
+    (tmp_path / "transfer_grounded.dat").unlink()
+    write_table(str(tmp_path / "transfer_probe.dat"), {"probe_ratio": [1.0123]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "transfer"]) == 0
+    printed = capsys.readouterr().out
+    assert "iout_mid_na = 60\n" in printed
+    assert "ch2_offset_mv = 1.5\n" in printed
+    assert "grounded_shift_na" not in printed
+
+
+@pytest.mark.parametrize("ratios", [[], [1.0, 1.0], [-1.0], [0.0]])
+def test_mismatch_probe_garbled_fails(tmp_path, ratios):
+    write_table(str(tmp_path / "transfer_probe.dat"), {"probe_ratio": ratios})
+    with pytest.raises(measure.MeasureError):
+        measure.mismatch_sample(str(tmp_path))
+
+
+def test_mismatch_probe_missing_fails(tmp_path, monkeypatch):
+    write_transfer(tmp_path)
+    (tmp_path / "transfer_probe.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "transfer"]) == 1
+
+
+def test_mismatch_probe_tells_both_ways(tmp_path):
+    write_table(str(tmp_path / "transfer_probe.dat"), {"probe_ratio": [0.9987]})
+    assert measure.mismatch_sample(str(tmp_path))
+    write_table(str(tmp_path / "transfer_probe.dat"), {"probe_ratio": [1.0]})
+    assert not measure.mismatch_sample(str(tmp_path))
 
 
 def test_command_fails_without_the_second_channel(tmp_path, monkeypatch):
