@@ -357,7 +357,8 @@ Newton attempt from the junction guess, which failed on the trim deck even with 
 cost itl1 (100) iterations a point. itl2=12 makes a gmin step that stalls give up sooner and retry with a smaller
 factor, which took one operating point from 1,385 to 944 iterations. Below 8 the count rose to
 17,592 (itl2=6). The tolerances are unchanged. On a three-point sweep of the trim deck at tt the
-output currents agreed with those of Sparse and the default limits within 1e-16 A. KLU breaks .noise, and no bench here runs one.
+output currents agreed with those of Sparse and the default limits within 1e-16 A. KLU breaks
+.noise, so the noise bench selects Sparse in its own deck.
 
 The whole configuration then took 17 minutes (``signoff run signoff/orcvi.toml``, 996 s on
 2026-12-25, SIGNOFF OPEN). Against the 54-minute run every figure agreed within 0.5% or 0.001 nA,
@@ -465,3 +466,93 @@ the other rising fell from 0.35 to 0.066 ns. The decode is break-before-make on 
 delays at a CH edge, so the row gate_overlap holds the decode's order, and the interlock is
 what keeps the order when the gates' delays differ (a slow driver, a test-mode edge at the
 same time). No row is set on the gap itself.
+
+Drawing the bias, the trim DAC and the reference buffer
+-------------------------------------------------------
+
+Each of the three leaves is drawn by its own script in layout/ and signed off in a configuration
+of its own (signoff/orcvi_bias.toml, orcvi_trimdac.toml and orcvi_refbuf.toml), and the chain and
+the V-to-I core now run on their extractions.
+
+- Bias, 95.8 x 108.1 um. RCTAT (67 segments) and RCORE (7 segments) lie at the bottom as 74 rows
+  of 0.69 um res_high_po on a 0.9 um pitch, under the 200 fF MIM. The core is four rows of
+  dummy, four XM2, XM1, four XM2, dummy, so XM1 sits on the centroid of the 32 units of XM2.
+  The PMOS copies on PG stand in one array of four rows of ten, every source on the left, each
+  column holding one output's three units, with three fillers on VDD. The NG copies (XCPN1,
+  XCPN2, XMIDAC, XMMONN) share one row under the core with the CTAT pair, outside the common
+  centroid. The pull-up and XCPD stand upright at the right of the PMOS array.
+- Drawn as seven segments, RCORE reads 1.07% above the single 628 um device, because each
+  segment adds its end contacts. Every bias output fell by 1.1% (IOTA1 from 246.9 to 244.2 nA
+  at tt), and IVX and IDAC fell alike, so IVX/IDAC, which sets R at code 32, held within 0.01%.
+- Extraction puts 177 fF on PG (20 fF estimated), 44 fF on NG (10 fF) and 32 fF on IVX (5 fF).
+  The bias alone starts from a zero-current core in 24.1 us at tt and 34.0 us at ss_cold,
+  against 21.5 and 30.6 us on its schematic (``signoff sim signoff/orcvi_bias.toml
+  bias_startup``).
+- Trim DAC, 5,929 um2. Its 191 units stand in one array of 16 rows of 12 between a dummy row
+  above and below, each row ending in a dummy that is off. The upper half is the lower half
+  turned about the centre, so every net's units have their centroid there. Neighbouring units
+  share a drain, so the units of bits 4 to 0 sit mostly at the row ends beside the off dummies,
+  and bit 0's single unit is off the centre, faced by a spare unit on VDD. The gate lines are
+  cut above the tenth row for an n-tap strip: without it the middle rows' sources lay more
+  than 15 um from an n-tap, which Magic's latch-up rule LU.3 refused.
+- Extraction puts 272 fF on ICTRL, 133 fF of it to IIN from the drain tracks over the unit
+  gates, against the 15 fF estimate. The DAC's largest step reads 1.56% at every corner, as on
+  its schematic (``signoff sim signoff/orcvi_trimdac.toml trimdac``).
+- Reference buffer, 5,455 um2. The divider is now 0.35 um res_high_po, eight units of 494.4 um
+  (488 kohm each, 3.9 Mohm in all), each drawn as eight segments of 61.8 um, one a row on a
+  0.6 um pitch, with XRD1's segments spread through the others' rows so that its centroid is
+  the array's. VREFI feeds both the subtractor and the pseudo-resistor, so its absolute level
+  cancels and the narrower poly costs nothing. The pair and the loads are in common centroid
+  (A A B B B B A A) with dummies, and the MIM lies over them and XM5.
+- The buffer's own bench first loaded VREFI with a bare current source for the pseudo-resistor's
+  return and read 82 degrees at tt. The string's capacitance on VREFI takes 12 degrees of that,
+  so the bench now hangs the real orcvi_pseudor on VREFI with a current into node A. On the
+  extracted buffer it reads 69.8 degrees at tt (71.1 on the schematic, about 280 fF of wiring,
+  most of it the MIM's edge to VREFI).
+
+The trim DAC bench held ICTRL with an ideal 0.8 V source. It now holds ICTRL at the replica
+string's level through the string's own resistance, 0.80 V and 5.1 kOhm, from an operating point
+of the chain at 870 mV and code 32 with 2 nA swept into ICTRL either way (798, 790 and 810 mV,
+4.8, 5.6 and 4.8 kOhm at tt, ss_cold and ff_hot, schematic). The bias's start-up bench holds it
+the same way.
+
+Area of the bias
+----------------
+
+The bias misses its area goal of 10,000 um2. It took 11,312 um2 as first drawn, 10,862 with
+the core's row pairs sharing one poly band and tighter rings, 10,756 with the resistor margins
+at the poly rule and 10,354 with the pull-up and XCPD stood upright (``signoff run
+signoff/orcvi_bias.toml``). RCORE and RCTAT alone take about 6,420 um2 of 0.69 um res_high_po at
+the minimum pitch, and the other bands are at rule spacing. A narrower RCTAT would halve its area
+but would no longer track Rx, which is 0.69 um res_high_po too, so the CTAT share of Vx would
+take the difference of the two widths' temperature coefficients. The goal stands in
+signoff/pending with its best figure.
+
+Plots that filled the memory
+----------------------------
+
+The first clean-clone run with the three leaves extracted lost the stability bench at ff_hot:
+the kernel killed its ngspice at 8.9 GB. The bench runs about 150 AC sweeps, and ngspice kept
+every sweep's plot, each holding every node of the extracted leaves at 201 frequencies. The
+bench now destroys each plot once its probe data are written; the same run at ff_hot then
+peaked at 0.8 GB and took 3 min 43 s (``signoff sim`` of the stability bench).
+
+A witness that lost its name
+----------------------------
+
+The trim bench proves that its two decks drew the same mismatch by printing the threshold of
+one core unit of the bias from each. It named the unit XM1A, and the extracted bias names its
+devices by number, so the same run failed every trim and model read. The bench now looks up the
+first w=2 l=8 nfet_01v8 of orcvi_bias in the netlist that the run simulates.
+
+Faults in drawn leaves
+----------------------
+
+The start-up fault and the 48-unit DAC fault patched the schematics of the bias and the DAC. Once
+those leaves were drawn, the chain simulated their extractions, which the patches never reached,
+so neither fault could turn its row. The start-up fault now opens XSTART's drain in the schematic
+and in the layout alike, so LVS still matches and startup_zero sees a core that never starts. The
+48-unit slip in the netlist generator is now caught by LVS of the drawn DAC in its own
+configuration. The model's output row gets a fault of its own that reaches the extraction: bits 5
+and 4 of the DAC's input pins exchanged in the generator and the layout alike, which reads
+49.74 nA at 870 mV and code 32 at tt (``signoff sim`` of the model bench on the patched copy).
