@@ -1,7 +1,8 @@
 import klayout.db as db
 
-from devices import (CUT, IMPLANT, POLY_END, POLY_GAP, Row, label, li_to_met1, met1_to_met2,
-                     met2_to_met3, met3_to_met4, mim, poly_contact, rect, res_high_po, tap_ring, wire)
+from devices import (CUT, IMPLANT, POLY_END, POLY_GAP, Row, Wiring, label, li_to_met1,
+                     met1_to_met2, met2_to_met3, met3_to_met4, mim, poly_contact, rect, res_high_po,
+                     tap_ring, wire)
 
 NAME = "orcvi_bias"
 
@@ -33,42 +34,6 @@ OUTPUTS = ("IOTA1", "IOTA2", "ISF", "IREF", "IPR", "IMIR")
 
 # Met2 slots over a diffusion of each width, from its lower edge
 SLOTS = {4: [0.4, 0.9, 1.4, 1.9, 2.4, 2.9, 3.4], 2: [0.3, 0.8, 1.3, 1.8]}
-
-
-class Wiring:
-    """met2 tracks and met3 columns by net, checked for shorts to other nets as they are drawn."""
-
-    SPACE = {"met2": 0.14, "met3": 0.3}
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.shapes = {"met2": [], "met3": []}
-
-    def add(self, layer, net, box):
-        x1, y1, x2, y2 = box
-        space = self.SPACE[layer]
-        for other, (a1, b1, a2, b2) in self.shapes[layer]:
-            if other != net and x1 < a2 + space and a1 < x2 + space and y1 < b2 + space and b1 < y2 + space:
-                raise ValueError(f"{layer} of {net} at {box} runs into {other}")
-        self.shapes[layer].append((net, box))
-        rect(self.cell, layer, *box)
-
-    def track(self, net, y, x1, x2):
-        self.add("met2", net, (min(x1, x2) - 0.16, y - 0.16, max(x1, x2) + 0.16, y + 0.16))
-
-    def column(self, net, x, y1, y2):
-        self.add("met3", net, (x - 0.2, min(y1, y2) - 0.2, x + 0.2, max(y1, y2) + 0.2))
-
-    def via(self, net, x, y):
-        """met2 to met3."""
-        self.add("met2", net, (x - 0.2, y - 0.2, x + 0.2, y + 0.2))
-        self.add("met3", net, (x - 0.2, y - 0.2, x + 0.2, y + 0.2))
-        rect(self.cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-    def pad(self, net, x, y):
-        """met1 to met2."""
-        met1_to_met2(self.cell, x, y)
-        self.add("met2", net, (x - 0.16, y - 0.16, x + 0.16, y + 0.16))
 
 
 class Band:

@@ -1,7 +1,8 @@
 import math
 
-from devices import (POLY_END, Row, dnwell_island, label, li_to_met1, li_to_met2, met1_to_met2,
-                     met2_to_met3, met3_to_met4, mim, rect, res_high_po, tap_ring, wire)
+from devices import (POLY_END, Row, Wiring, dnwell_island, label, li_to_met1, li_to_met2,
+                     met1_to_met2, met2_to_met3, met3_to_met4, mim, rect, res_high_po, tap_ring,
+                     wire)
 
 NAME = "orcvi_pseudor"
 
@@ -40,52 +41,6 @@ STAGGER = 2.5
 
 def string_nodes(s):
     return ["A", "NA1", "NA2", "B"] if s == "A" else ["ICTRL", "NR1", "NR2", "B"]
-
-
-class Wiring:
-    """met2 tracks and met3 columns by net, checked for shorts to other nets as they are drawn."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.shapes = {"met2": [], "met3": []}
-
-    SPACE = {"met2": 0.14, "met3": 0.3}
-
-    def add(self, layer, net, box):
-        x1, y1, x2, y2 = box
-        space = self.SPACE[layer]
-        for other, (a1, b1, a2, b2) in self.shapes[layer]:
-            if other != net and x1 < a2 + space and a1 < x2 + space and y1 < b2 + space and b1 < y2 + space:
-                raise ValueError(f"{layer} of {net} at {box} runs into {other}")
-        self.shapes[layer].append((net, box))
-        rect(self.cell, layer, *box)
-
-    def track(self, net, y, x1, x2):
-        self.add("met2", net, (min(x1, x2) - 0.16, y - 0.16, max(x1, x2) + 0.16, y + 0.16))
-
-    def column(self, net, x, y1, y2):
-        self.add("met3", net, (x - 0.2, min(y1, y2) - 0.2, x + 0.2, max(y1, y2) + 0.2))
-
-    def via(self, net, x, y):
-        """met2 to met3 at a track's end."""
-        self.add("met2", net, (x - 0.2, y - 0.2, x + 0.2, y + 0.2))
-        self.add("met3", net, (x - 0.2, y - 0.2, x + 0.2, y + 0.2))
-        rect(self.cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-    def pad(self, net, x, y):
-        """met1 to met2 onto a device's met1."""
-        met1_to_met2(self.cell, x, y)
-        self.add("met2", net, (x - 0.16, y - 0.16, x + 0.16, y + 0.16))
-
-    def run(self, net, points):
-        """Alternate met2 tracks and met3 columns through the points, from a met2 end."""
-        for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
-            if y1 == y2:
-                self.track(net, y1, x1, x2)
-            else:
-                self.column(net, x1, y1, y2)
-            if index > 0:
-                self.via(net, x1, y1)
 
 
 def diode_tie(cell, row, diffusion, gate, strap_y):
