@@ -267,6 +267,14 @@ and 0.56 mV of VGS mismatch sigma at 250 nA (40 fixed-seed samples of the pair a
 the averaging resistors' comment gives their 11 nA at full scale, a fifth of the drive diodes'
 current at ss_cold and 0 C (an operating point of the pseudor bench's deck). OTA2's pair now has L=5 dummies at both ends, and each load row L=20 dummies at both ends.
 
+The same review found that noise had no bench: the datasheet said that no .noise run existed,
+because the benches use KLU, yet the chain holds no clock, so a .noise analysis at its operating
+point gives its noise in full. The noise bench now runs the whole chain at 870 mV and code 32 on
+the Sparse solver, and the project row ``noise_out`` holds the output noise over 0.1 to 10 Hz to
+100 pA at every corner. State: met: 20.2, 19.1 and 21.5 pA at tt, ss_cold and ff_hot, 9.4 uV/rtHz
+at the input at 1 Hz at tt, with each block's share in the design notes (``.ci/run`` on a clean
+clone of commit 50452c3, the bias, DAC and reference buffer extracted).
+
 Review of the second channel and the area budget
 ------------------------------------------------
 
@@ -294,7 +302,7 @@ sourcing two grounded dividers, an unselected pin above the supply, a CH step se
        sampled mode and channel rows kept with 30% margin.
      - Project rows ``testmode_match_mismatch`` and ``channel_match`` (0.5 nA at 3 sigma of 20
        samples) and ``offset_sigma_ch2``; goals on each leaf's area come with its layout.
-       State: met on the schematic: test mode against normal mode -0.30 to 0.24 nA and channel 2 less channel 1 -0.26 to 0.24 nA at 3 sigma about the mean, offset sigma 1.58 and 1.57 mV (``.ci/run`` on a clean clone of commit f4e33c4); orcvi_rnet is not drawn yet, so its area goal stands with its layout.
+       State: met: test mode against normal mode -0.35 to 0.30 nA and channel 2 less channel 1 -0.33 to 0.30 nA at 3 sigma about the mean, offset sigma 1.60 mV on both channels (``.ci/run`` on a clean clone of commit 50452c3, the bias, DAC and reference buffer extracted). Goals met: trim DAC 5,929 um2 (6,000), reference buffer 5,455 um2 (8,000, its divider on 0.35 um poly). Open: the bias at 10,354 um2 against 10,000 after four drawn attempts, in ``signoff/pending``. orcvi_rnet, OTA1, the follower and the mux are not drawn yet, so their goals stand with their layout.
    * - DR26
      - a decode slip breaks the trim on the tester
      - Nothing checked test mode with CH high. A VIN2 gate enabled by CH alone joins the

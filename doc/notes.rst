@@ -266,8 +266,8 @@ injection, a zero-volt source from x to y and a current source into x), and its 
 in the kick bench. Loops of the bias core that have no unity crossing at their working point are
 judged by the peak of their loop gain, held to -6 dB. Figures from the stability bench at the
 three corners in ``signoff run signoff/orcvi.toml`` (``.ci/run`` on a clean clone of commit
-df47c73, OTA2, the pseudo-resistor and the mirror extracted), worst over 820, 870 and 920 mV and
-over the ATEST selections that load the loop. The kick bench puts a 2 nA, 20 ns pulse into a
+50452c3, OTA2, the pseudo-resistor, the mirror, the bias, the trim DAC and the reference buffer
+extracted), worst over 820, 870 and 920 mV and over the ATEST selections that load the loop. The kick bench puts a 2 nA, 20 ns pulse into a
 main drive's follower drain, a main-string gate, node A, VSUB, VREFI, ICTRL and the bias core's
 PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
 
@@ -284,7 +284,7 @@ PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
      - OTA1's output to the follower's gate; normal mode on VIN and on VIN2, and ATEST on VSUB
        and on the monitor
      - pm_sub_deg
-     - 63.4 deg
+     - 67.2 deg
      - ff_hot
    * - V-to-I: OTA2, pass device, string
      - OTA2's output to the pass and IOUT gates; normal mode and ATEST on VSUB
@@ -294,17 +294,17 @@ PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
    * - Reference buffer
      - VREFI to the buffer's sense input; normal mode and ATEST on VSUB and on VREFI
      - pm_ref_deg
-     - 61.9 deg
+     - 60.1 deg
      - ff_hot
    * - Pseudo-resistor servo
      - SERVO to VC; normal mode and ATEST on VSUB
      - pm_servo_deg
-     - 66.2 deg
+     - 63.7 deg
      - ss_cold
    * - CTAT follower of the bias core
      - CY to CYG; normal mode and ATEST on the monitor
      - pm_ctat_deg
-     - 66.1 deg
+     - 73.7 deg
      - ff_hot
    * - Gate drives, eight (main A0 to A3, replica R0 to R3)
      - each shunt's drain H to its follower's source S
@@ -319,12 +319,12 @@ PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
    * - Start-up
      - the sense node S to the start-up device's gate SG
      - start_gain_db
-     - -90.6 dB
+     - -85.8 dB
      - ff_hot
    * - Core cascode bias
      - VCP to the cascode's gate VCPG
      - cascode_gain_db
-     - -33.0 dB
+     - -30.3 dB
      - ss_cold
 
 The mux's gate interlock is a loop of logic: each enable watches the other two gates' drives.
@@ -380,6 +380,19 @@ configuration 1,145 s of simulation), with every figure equal to that of the run
 0324f19. With the drive probes, the bias core's probes, the kick bench, the model at four codes
 and the DAC's mismatch samples added, `.ci/run` on a clean clone of commit df47c73 took 16
 minutes (963 s, the chain's specification rows 850 s).
+
+With the bias, the DAC and the reference buffer extracted, `.ci/run` on a clean clone of commit
+a257cef took 31 min 45 s, the chain's rows 1,683 s. Their extractions carry about 130 more resistor
+segments and the DAC's dummies, and every operating point took about 1.5 times as long (the
+transfer bench's runs 86 s against 56 s). We cut work that no row reads. The transfer deck tells
+a mismatch sample from a run at a corner by two equal probe resistors, which differ only when
+the run draws mismatch: a sample sweeps VIN in 10 mV steps, which still hold the 870 and 920 mV
+points and the fits of both channels, and skips the grounded-VFORCE sweep, whose row is judged
+at the corners alone; the post reads the probe and asks for the grounded sweep at a corner. The
+string's tracking, the only pseudor row with samples, runs in a bench of its own that sweeps
+once at the run's temperature, so the ss_cold samples no longer sweep a 27 C reference. The
+leaves' own configurations run side by side before the chain's. `.ci/run` on a clean clone of
+commit 50452c3 then took 27 min 25 s, the chain's rows 1,446 s.
 
 Model without the V-to-I stage's offset
 ---------------------------------------
@@ -556,3 +569,135 @@ and in the layout alike, so LVS still matches and startup_zero sees a core that 
 configuration. The model's output row gets a fault of its own that reaches the extraction: bits 5
 and 4 of the DAC's input pins exchanged in the generator and the layout alike, which reads
 49.74 nA at 870 mV and code 32 at tt (``signoff sim`` of the model bench on the patched copy).
+
+Noise
+-----
+
+The chain holds no clock, so a .noise analysis at its operating point gives its noise in full.
+The noise bench runs the whole macro at 870 mV and code 32 with IOUT into its load at
+VDD - 0.45 V, and senses the load's current through a current-controlled source, which adds no
+noise of its own. KLU refuses .noise, so the deck selects the Sparse solver. One analysis from
+10 mHz to 1 MHz gives the densities (doc/noise.png) and the input-referred density at 1 Hz; a
+second, from 0.1 to 10 Hz with a summary point, gives the integrated output and every device's
+own share of it, which the post groups by block.
+
+Figures from ``signoff run signoff/orcvi.toml`` in ``.ci/run`` on a clean clone of commit
+50452c3 (OTA2, the pseudo-resistor, the mirror, the bias, the DAC and the reference buffer
+extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output, 0.1 to 10 Hz
+     - Input density at 1 Hz
+   * - tt
+     - 20.2 pA rms
+     - 9.38 uV/rtHz
+   * - ss_cold
+     - 19.1 pA rms
+     - 10.0 uV/rtHz
+   * - ff_hot
+     - 21.5 pA rms
+     - 8.68 uV/rtHz
+
+Each block's share at tt, in pA rms over 0.1 to 10 Hz (shares add in power to the total):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Share
+   * - Bias and trim DAC
+     - 14.7
+   * - Mirror (pass and IOUT devices, cascodes)
+     - 8.6
+   * - OTA1
+     - 6.1
+   * - Pseudo-resistor servo
+     - 5.2
+   * - OTA2
+     - 4.8
+   * - Pseudo-resistor gate drives
+     - 4.5
+   * - Pseudo-resistor cells and bias
+     - 3.0
+   * - Poly resistors (every res_high_po of the macro)
+     - 0.68
+   * - Mux, follower, reference buffer, island junctions, bench sources
+     - under 0.2 together
+
+The noise is flicker noise of the transistors: the output density falls as 1/f from 93 pA/rtHz
+at 10 mHz to 9.3 pA/rtHz at 1 Hz and 0.66 pA/rtHz at 1 kHz, and falls further above the loops'
+crossings. The largest single device is XMIDAC, the one
+w=2 l=8 nfet that sinks the DAC's reference current from the bias core's NG line, at 12 pA; its
+noise moves ICTRL and so R. The mirror's pass and IOUT devices follow at 4.3 pA each.
+
+The res_high_po resistors make noise in ngspice. Every one of them appears in the integrated plot
+with its body's and heads' thermal terms and a zero flicker term, and their share is 0.68 pA. A
+.noise deck of one 1.0 x 500 um divider segment alone, run by hand at tt and not part of the
+sign-off, read 51.9 nV/rtHz, against 51.3 nV/rtHz for 4kTR at its nominal 159 kohm. They add little because the dividers' thermal
+noise is white and small against the flicker noise of the devices over the band.
+
+Figures that moved with the drawn bias, DAC and reference buffer
+----------------------------------------------------------------
+
+Between the clean-clone runs of commit f4e33c4 (only OTA2, the pseudo-resistor and the mirror
+extracted) and of commit 50452c3 (the bias, the DAC and the reference buffer extracted as well),
+these figures of ``signoff run signoff/orcvi.toml`` moved by more than a tenth of their margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+     - Limit
+     - Cause
+   * - Start from a zero-current bias (ss_cold)
+     - 360 us
+     - 485 us
+     - 1000 us
+     - 177 fF on the bias's PG line against the 20 fF estimated, which the start-up must charge
+   * - Servo margin (ss_cold)
+     - 66.2 deg
+     - 63.7 deg
+     - 55 deg
+     - 272 fF on ICTRL, the replica string's top, against 15 fF
+   * - Reference buffer margin (ff_hot)
+     - 61.6 deg
+     - 60.1 deg
+     - 55 deg
+     - the buffer's own wiring, about 280 fF, most of it the MIM's edge on VREFI
+   * - CTAT follower margin (ff_hot)
+     - 66.1 deg
+     - 73.7 deg
+     - 55 deg
+     - more capacitance on CY, its dominant node
+   * - Test mode against normal mode, 3 sigma of 20 samples
+     - -0.30 to 0.24 nA
+     - -0.35 to 0.30 nA
+     - 0.5 nA
+     - a new draw, see below
+   * - Channel 2 less channel 1, 3 sigma of 20 samples
+     - -0.26 to 0.24 nA
+     - -0.33 to 0.30 nA
+     - 0.5 nA
+     - a new draw
+   * - String against replica, sigma of 20 samples (ss_cold)
+     - 1.46%
+     - 1.78%
+     - 2%
+     - a new draw
+
+The sampled rows moved because a mismatch sample draws its numbers device by device in the
+netlist's order, so a netlist with other devices gives every device a new draw. The string's
+tracking shows how far 20 samples scatter: the tracking bench with the schematic bias and DAC
+read 1.98% at ss_cold (``signoff sim`` of the pseudor_track bench, 20 samples, on a scratch copy
+of commit 50452c3), against 1.78% with them extracted and 1.46% in the pseudor bench of the
+earlier run. A sigma from 20 samples carries about 16% of its own value as its 1 sigma error, so
+the row's margin of 0.2 to 0.5% is of the order of the draw's scatter. The row stands met in
+every run so far.
+
+Every other row moved by less than a tenth of its margin. The supply current fell from 10.5 to
+10.3 uA with the bias's outputs.

@@ -39,10 +39,12 @@ until the other two gates are off, so two dividers are never joined. Everything 
 input choice is shared, so the channels differ only by their dividers' ratio error, and one
 trim made through VFORCE serves both.
 
-The drawn V-to-I core holds OTA2 in 3,601 um2, the pseudo-resistor in 27,773 um2 and the mirror
-in 650 um2. The pseudo-resistor stays about nine times the area of a plain 1 MOhm res_high_po
+Six leaves are drawn: OTA2 in 3,601 um2, the pseudo-resistor in 27,773 um2, the mirror in
+650 um2, the bias in 10,354 um2, the trim DAC in 5,929 um2 and the reference buffer in
+5,455 um2. The pseudo-resistor stays about nine times the area of a plain 1 MOhm res_high_po
 (about 3,000 um2): its replica string and servo are what make its value Vx/ICTRL exactly, so
-that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
+that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C. OTA1, the
+follower, the dividers and the mux are not drawn yet.
 
 ## Pins
 
@@ -80,7 +82,7 @@ that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
 - VFORCE may be left grounded in the product. Its divider then draws up to 0.62 uA out of the
   pin, which the reference buffer supplies, and the output moves by less than 0.001 nA.
 - CH must be static while the front end reads. After a CH change the output is within 0.5 nA
-  of its final value in 96 us at worst (ss_cold), so the front end should wait 200 us.
+  of its final value in 97 us at worst (ss_cold), so the front end should wait 200 us.
 - The unselected sensor may be grounded or unpowered. Its divider then draws up to 0.62 uA out
   of VREFI, and with VFORCE grounded as well the output moves by less than 0.001 nA.
 - The front end must hold IOUT's node between VDD - 0.6 V and VDD - 0.3 V.
@@ -93,69 +95,80 @@ that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C.
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit f4e33c4
-on 2026-12-25 (SIGNOFF PASS), except where the row names another run. OTA2, the pseudo-resistor and the mirror
-ran from their extracted layouts (capacitance only) with the pseudo-resistor's island junctions,
-the other leaves from their schematics with junction areas and wire-load estimates. The corners
-are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff,
-1.98 V, 70 C, low resistors and capacitors). "After trim" means the tester's trim at 27 C and
-1.80 V, then the figure at the row's temperature and supply. A row that names no channel is
-channel 1's (VIN, CH low); the trim is made through VFORCE and serves both channels.
+Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 50452c3
+on 2026-12-25 (SIGNOFF PASS), except where the row names another run. OTA2, the pseudo-resistor,
+the mirror, the bias, the trim DAC and the reference buffer ran from their extracted layouts
+(capacitance only) with the pseudo-resistor's island junctions; OTA1, the follower, the dividers
+and the mux from their schematics with junction areas and wire-load estimates. A row marked
+(extracted) ran on drawn leaves alone; every other row ran on that mix. The corners are tt
+(1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
+70 C, low resistors and capacitors). "After trim" means the tester's trim at 27 C and 1.80 V,
+then the figure at the row's temperature and supply. A row that names no channel is channel 1's
+(VIN, CH low); the trim is made through VFORCE and serves both channels.
 
 | Parameter | Limit | Typical (tt) | Worst | Worst at |
 |---|---|---|---|---|
-| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.60 nA | 59.60 nA | tt |
-| Output at 870 mV after trim | 54 to 66 nA | 60.22 nA | 60.23 nA | ss_cold |
-| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | | 0.42% | tt, 0 C, 1.98 V |
-| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.32% | ff_hot |
-| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | 0.13% | 0.20% | ff_hot |
+| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.61 nA | 59.61 nA | tt |
+| Output at 870 mV after trim | 54 to 66 nA | 60.23 nA | 60.24 nA | ss_cold |
+| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | | 0.41% | tt, 0 C, 1.80 V |
+| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.39% | ff_hot |
+| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | 0.13% | 0.19% | ff_hot |
 | Nonlinearity against the best-fit line, 820 to 920 mV | 1 nA | 0.03 nA | 0.11 nA | ss_cold |
 | Output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | 0.03 nA | 0.11 nA | ff_hot |
 | Trim codes left at either end | 4 | 30 | 18 | ss_cold |
-| Trim codes left, every one of 10 mismatch samples | 4 | | 11 | ss_cold |
-| Largest resistance step between neighbouring codes | 3% | | 1.56% | ff_hot |
-| Largest DAC step, every one of 20 mismatch samples | 3% | | 1.77% | ss_cold |
-| DAC monotonic, every one of 20 mismatch samples | every sample | | every sample | tt and ss_cold |
-| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.58 mV | | tt |
-| Supply current | 30 uA | 10.5 uA | | tt |
+| Trim codes left, every one of 10 mismatch samples | 4 | | 12 | ss_cold |
+| Largest resistance step between neighbouring codes (extracted) | 3% | 1.56% | 1.56% | ff_hot |
+| Largest DAC step, every one of 20 mismatch samples (extracted) | 3% | | 1.81% | ss_cold |
+| DAC monotonic, every one of 20 mismatch samples (extracted) | every sample | | every sample | tt and ss_cold |
+| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.60 mV | | tt |
+| Supply current | 30 uA | 10.3 uA | | tt |
 | Phase margin, subtractor loop, either channel | 55 deg | 74.5 deg | 67.2 deg | ff_hot |
 | Phase margin, V-to-I loop | 55 deg | | 65.3 deg | ss_cold |
-| Phase margin, reference buffer loop | 55 deg | | 61.6 deg | ff_hot |
-| Phase margin, pseudo-resistor servo loop | 55 deg | | 66.2 deg | ss_cold |
-| Phase margin, CTAT follower loop of the bias | 55 deg | | 66.1 deg | ff_hot |
+| Phase margin, reference buffer loop | 55 deg | | 60.1 deg | ff_hot |
+| Phase margin, pseudo-resistor servo loop | 55 deg | | 63.7 deg | ss_cold |
+| Phase margin, CTAT follower loop of the bias | 55 deg | | 73.7 deg | ff_hot |
 | Phase margin, worst pseudo-resistor gate drive | 55 deg | | 70.6 deg | ss_cold |
-| Peak loop gain, bias core / start-up / core cascode | -6 dB | | -9.0 / -90.6 / -33.0 dB | ss_cold, ff_hot, ss_cold |
-| IOUT ripple 5 us after seven 2 nA, 20 ns kicks | 0.05 nA | | 0.0021 nA | tt |
+| Peak loop gain, bias core / start-up / core cascode | -6 dB | | -9.0 / -85.8 / -30.3 dB | ss_cold, ff_hot, ss_cold |
+| IOUT ripple 5 us after seven 2 nA, 20 ns kicks | 0.05 nA | 0.0020 nA | 0.0020 nA | tt |
 | Every kicked node rose by 1 uV to 10 mV | 1 | | 1 | every corner |
-| Settling after a 10 us or 1 ms supply ramp | 1000 us | | 498 us | ss_cold, 10 us ramp |
-| Settling from a zero-current bias state | 1000 us | | 360 us | ss_cold |
-| Test mode against normal mode, same input, CH low and high | 0.5 nA | -0.0001 nA | -0.00016 nA | ss_cold |
-| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples, CH low and high | 0.5 nA | -0.30 to 0.24 nA | | tt |
+| Settling after a 10 us or 1 ms supply ramp | 1000 us | | 522 us | ss_cold, 10 us ramp |
+| Settling from a zero-current bias state | 1000 us | 331 us | 485 us | ss_cold |
+| Test mode against normal mode, same input, CH low and high | 0.5 nA | -0.0001 nA | -0.0002 nA | ss_cold |
+| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples, CH low and high | 0.5 nA | -0.35 to 0.30 nA | | tt |
 | Test mode entered, trimmed through VFORCE and left, CH low and high | every corner | entered | entered | every corner |
 | Output change with VFORCE grounded, normal mode | 0.5 nA | | -0.0005 nA | ss_cold |
-| Output change with both sensors grounded, test mode | 0.5 nA | | -0.0015 nA | ss_cold |
-| Channel 2 output at 870 mV, code 32, before trim | 54 to 66 nA | 59.60 nA | 59.60 nA | tt |
-| Channel 2 output at 870 mV after trim | 54 to 66 nA | 60.22 nA | 60.23 nA | ss_cold |
-| Channel 2 full-scale gain error after trim, 0 to 70 C and supply | 5% | | 0.42% | tt, 0 C, 1.98 V |
+| Output change with both sensors grounded, test mode | 0.5 nA | -0.0013 nA | -0.0030 nA | ss_cold |
+| Channel 2 output at 870 mV, code 32, before trim | 54 to 66 nA | 59.61 nA | 59.61 nA | tt |
+| Channel 2 output at 870 mV after trim | 54 to 66 nA | 60.23 nA | 60.24 nA | ss_cold |
+| Channel 2 full-scale gain error after trim, 0 to 70 C and supply | 5% | | 0.41% | tt, 0 C, 1.80 V |
 | Channel 2 nonlinearity, 820 to 920 mV | 1 nA | 0.03 nA | 0.11 nA | ss_cold |
 | Channel 2 output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | 0.03 nA | 0.11 nA | ff_hot |
-| Channel 2 offset before trim, sigma of 50 samples | 3 mV | 1.57 mV | | tt |
-| Channel 2 less channel 1 at 920 mV, mean ± 3 sigma of 20 mismatch samples | ± 0.5 nA | -0.26 to 0.24 nA | | tt |
-| Output change while the unselected input sweeps 820 to 920 mV, CH low and high | 0.05 nA | 0.00002 nA | 0.00007 nA | ss_cold |
-| Settling within 0.5 nA after a CH edge, VIN at 820 and VIN2 at 920 mV | 200 us | 84 us | 96 us | ss_cold |
+| Channel 2 offset before trim, sigma of 50 samples | 3 mV | 1.60 mV | | tt |
+| Channel 2 less channel 1 at 920 mV, mean ± 3 sigma of 20 mismatch samples | ± 0.5 nA | -0.33 to 0.30 nA | | tt |
+| Output change while the unselected input sweeps 820 to 920 mV, CH low and high | 0.05 nA | 0.00002 nA | 0.00008 nA | ss_cold |
+| Settling within 0.5 nA after a CH edge, VIN at 820 and VIN2 at 920 mV | 200 us | 85 us | 97 us | ss_cold |
 | Time the VIN and VIN2 gates are both on across the CH edges | 0 ns | 0 ns | 0 ns | every corner |
 | Channel 1 change at 870 mV with VIN2 and VFORCE grounded | ± 0.5 nA | -0.0002 nA | -0.0009 nA | ss_cold |
 | Channel 2 change at 870 mV with VIN and VFORCE grounded | ± 0.5 nA | -0.0002 nA | -0.0009 nA | ss_cold |
-| Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0004 nA | 0.044 nA | ff_hot |
-| Model against transistors at 870 mV, channel 2 | 1.5 nA | 0.0004 nA | 0.044 nA | ff_hot |
-| Model against transistors at 870 mV, codes 0 and 63 and the trimmed code | 1.5 nA | 0.13 nA | 0.16 nA | ss_cold |
+| Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0003 nA | 0.041 nA | ff_hot |
+| Model against transistors at 870 mV, channel 2 | 1.5 nA | 0.0003 nA | 0.041 nA | ff_hot |
+| Model against transistors at 870 mV, codes 0 and 63 and the trimmed code | 1.5 nA | 0.13 nA | 0.15 nA | ss_cold |
 | Model against transistors, 820 to 920 mV, 0 to 70 C, supply, codes 0, 32, 33 (trimmed) and 63 | 1.5 nA | | 0.34 nA | tt, code 0, 0 C, 1.80 V |
 | Trim yield of 1,000 model dies, 5% after trim | | 100% | 100% | every corner |
+| Output noise over 0.1 to 10 Hz, 870 mV, code 32 | 100 pA rms | 20.2 pA | 21.5 pA | ff_hot (19.1 pA at ss_cold) |
+| Input-referred noise density at 1 Hz | | 9.4 uV/rtHz | 10.0 uV/rtHz | ss_cold (8.7 at ff_hot) |
+| V-to-I stage alone, nonlinearity at 0, 27 and 70 C (extracted, signoff/orcvi_vi.toml) | 1 nA | 0.03 nA | 0.14 nA | ss_cold, 0 C |
+| Bias alone, start from a zero-current core (extracted, signoff/orcvi_bias.toml) | 1000 us | 24.1 us | 34.0 us | ss_cold |
+| Trim DAC alone on its bias, largest step (extracted, signoff/orcvi_trimdac.toml) | 3% | 1.56% | 1.56% | ff_hot |
+| Reference buffer alone, loop margin with its loads (extracted, signoff/orcvi_refbuf.toml) | 55 deg | 69.8 deg | 64.9 deg | ff_hot |
 
 The first three model rows are the model bench of the same run. The fourth comes from the model
 coverage record (`make model-coverage`, model parameters from tt, run before the second channel
 was added and not rerun since) and the fifth from the trim yield record (`make trim-yield`, on
-the model parameters and the mismatch spread of the same run), both in doc/records/. The untrimmed output at ss_cold and ff_hot (53.1 and 68.5 nA at
+the model parameters and the mismatch spread of the run of commit f4e33c4, before the bias, DAC
+and reference buffer were drawn), both in doc/records/. The noise rows are the noise bench of the
+same run. The last four rows are the drawn leaves' own configurations, from `signoff run CONFIG
+--release` of each on the same clean clone after `.ci/run`. The untrimmed output at ss_cold and ff_hot (53.1 and 68.5 nA at
 code 32, from the model bench's transistor run) lies outside 54 to 66 nA before trim, which is
 what the trim is for; the tester's trim gives codes 45 and 20 there, and 33 at tt. The test-access logic closes timing with 68.05
 and 0.92 ns of setup and hold slack at the slow corner and 69.34 and 0.28 ns at the fast corner,
@@ -179,10 +192,15 @@ tools/plot_trim_steps.py RUN` on the run folder of the same sign-off):
 
 ![Trim steps](trim_steps.png)
 
-The drawn V-to-I core (OTA2, pseudo-resistor and mirror), rendered from `make layout` by
-`layout/render.py`:
+Output noise density and the input-referred density at 870 mV and code 32 at tt, from the noise
+bench's data (`python3 tools/plot_noise.py RUN` on the run folder of the same sign-off):
 
-![orcvi_vi layout](orcvi_vi_layout.png)
+![Noise at tt](noise.png)
+
+The six drawn leaves (OTA2, pseudo-resistor, mirror, bias, trim DAC and reference buffer, left to
+right), rendered from `make layout` by `layout/render.py`:
+
+![Drawn leaves](orcvi_leaves.png)
 
 ## Test access
 
@@ -255,12 +273,14 @@ trim, whose simulated worst case is 1.08% over the mismatch samples.
 
 ## What was not run
 
-- Noise: ngspice's devices are silent in transient and no .noise run is part of the sign-off.
-  The KLU solver used for every run breaks .noise.
-- Only the V-to-I core (OTA2, pseudo-resistor, mirror) is drawn. The bias, trim DAC, reference
-  buffer, OTA1, follower, resistor network and mux ran from their schematics with wire-load
-  estimates, and the V-to-I bench of the drawn core (0.143 nA of nonlinearity against 1 nA) stays
-  open because its bias and DAC have no layout.
+- Noise was run as a .noise analysis at 870 mV and code 32 only. ngspice's devices are silent in
+  transient, so no transient bench carries noise.
+- OTA1, the follower, the resistor network and the mux are not drawn yet. They ran from their
+  schematics with wire-load estimates, so every row that runs the whole chain ran on a mix of
+  extracted and schematic leaves.
+- The bias misses its area goal (10,354 um2 against 10,000, four drawn attempts, design notes,
+  Area of the bias); the row stands in signoff/pending, so signoff/orcvi_bias.toml ends SIGNOFF
+  OPEN and its release run fails on that goal alone.
 - The p-well to deep n-well junctions of the pseudo-resistor's islands are not in its extracted
   netlist, because Magic's extraction holds none and LVS refuses an undrawn one. They are the
   kit's junction on the islands' pins in orcvi_vi, sized from the drawn p-wells, so every run
