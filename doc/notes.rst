@@ -392,7 +392,8 @@ at the corners alone; the post reads the probe and asks for the grounded sweep a
 string's tracking, the only pseudor row with samples, runs in a bench of its own that sweeps
 once at the run's temperature, so the ss_cold samples no longer sweep a 27 C reference. The
 leaves' own configurations run side by side before the chain's. `.ci/run` on a clean clone of
-commit 50452c3 then took 27 min 25 s, the chain's rows 1,446 s.
+commit 50452c3 then took 27 min 25 s, the chain's rows 1,446 s, and on a clean clone of commit
+c3a1426 25 min 32 s.
 
 Model without the V-to-I stage's offset
 ---------------------------------------

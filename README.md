@@ -41,7 +41,10 @@ mux are not drawn yet and ran from their schematics, which carry junction areas 
 estimates. A row marked (extracted) ran on drawn leaves alone; every other row ran on that mix.
 Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with the
 temperature and supply points that each row names. Channel 1 is VIN (CH low) and channel 2 VIN2
-(CH high); a row that names no channel is channel 1's.
+(CH high); a row that names no channel is channel 1's. `.ci/run` on a clean clone of commit
+c3a1426, which adds documents, the pending list's rows for the parts not built yet and a layout
+script change that leaves every GDS unchanged, exited 0 in 26 minutes with every figure of the
+chain's table the same.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
