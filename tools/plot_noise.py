@@ -2,7 +2,6 @@
 """Plot the output noise density and the input-referred density at tt from a sign-off run's
 noise data (.noise of the whole chain at 870 mV and code 32)."""
 import os
-import subprocess
 import sys
 
 import matplotlib
@@ -12,13 +11,9 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import measure  # noqa: E402
+from plot_transfer import commit  # noqa: E402
 
 PNG = os.path.join("doc", "noise.png")
-
-
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    return result.stdout.strip() or "no commit"
 
 
 def main(argv):
