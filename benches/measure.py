@@ -362,6 +362,34 @@ def refbuf_figures(folder):
     return stability_figures(folder, REFBUF_LOOPS, {})
 
 
+# SUBTRACTOR ALONE
+
+# The subtractor's own bench runs normal mode from VIN and from VIN2, and test mode from VFORCE
+# with ATEST off and on VSUB, each at the three input levels. With R1 = R3 and R2 = R4 the loop
+# holds VSUB at the selected input less VREF810 plus VREFI.
+SUB_LOOPS = {"sub": ("pm_deg", ("normal", "ch2", "force", "vsub"))}
+SUB_TOLERANCE_V = 0.005
+
+
+def sub_figures(folder):
+    """Worst margin of the subtractor's loop over its cases, once every case shows VSUB at the
+    selected input less VREF810 plus VREFI."""
+    for mode in SUB_LOOPS["sub"][1]:
+        for point in POINTS:
+            path = os.path.join(folder, f"sub_op_{mode}_{point}.dat")
+            columns = read_table(path)
+            vsel, vsub, vref, vrefi = (column(columns, name) for name in ("vsel", "vsub", "vref", "vrefi"))
+            if any(len(values) != 1 for values in (vsel, vsub, vref, vrefi)):
+                raise MeasureError(f"{path}: one operating point expected")
+            if abs(vsel[0] - point / 1000) > SUB_TOLERANCE_V:
+                raise MeasureError(f"{path}: the selected input reads {vsel[0] * 1000:.1f} mV, not {point} mV")
+            error = vsub[0] - (vsel[0] - vref[0] + vrefi[0])
+            if abs(error) > SUB_TOLERANCE_V:
+                raise MeasureError(f"{path}: VSUB is {error * 1000:.1f} mV off the input less VREF810 plus "
+                                   "VREFI, so the subtractor does not follow its input")
+    return stability_figures(folder, SUB_LOOPS, {})
+
+
 # CHANNELS
 
 class NoFigure(Exception):
@@ -569,6 +597,110 @@ def channel_files(folder):
     return figures, reasons + why
 
 
+# SUPPLY REJECTION
+
+# Output current per volt of supply ripple, in nA/V, at the frequencies the datasheet gives, and
+# each block's share at 10 kHz from its own supply alone. The shares add up, as complex values,
+# to the whole supply's figure, so a block left out of the deck shows as a gap.
+PSRR_POINTS = {"psr_1khz": 1e3, "psr_10khz": 1e4, "psr_100khz": 1e5}
+PSRR_BLOCKS = ("bias", "dac", "ref", "mux", "ota1", "sf", "ota2", "pr", "wells", "mir", "ld")
+PSRR_SHARE_TOLERANCE = 0.02
+STEP_BAND_NA = 0.1
+STEP_FLAT_NA = 0.02       # the last tenth of each window, so that its mean is a final value
+STEP_EDGE_V = 0.025       # half the 50 mV step
+STEP_EDGE_S = 1e-6        # the supply's edge, kept out of the window before it
+
+
+def ripple_at(frequency, currents, where):
+    """The complex current at one frequency of the sweep, which must hold that point."""
+    for value, current in zip(frequency, currents):
+        if abs(value - where) <= 1e-6 * where:
+            return current
+    raise MeasureError(f"the sweep holds no point at {where:g} Hz")
+
+
+def ripple_file(path):
+    columns = read_table(path)
+    frequency = column(columns, "frequency")
+    currents = [complex(a, b) for a, b in zip(column(columns, "ir"), column(columns, "ii"))]
+    return frequency, currents
+
+
+def psrr_sweep(frequency, currents):
+    """nA/V at each listed frequency and at the sweep's peak, and the supply ripple in mV that
+    keeps the output within 0.1 nA at each listed frequency."""
+    if len(frequency) < 2:
+        raise MeasureError("a supply sweep needs two or more frequencies")
+    figures = {name: abs(ripple_at(frequency, currents, where)) * 1e9 for name, where in PSRR_POINTS.items()}
+    for name in PSRR_POINTS:
+        figures[name.replace("psr_", "ripple_") + "_mv"] = STEP_BAND_NA / figures[name] * 1e3
+    peak = max(range(len(currents)), key=lambda index: abs(currents[index]))
+    figures["psr_peak"] = abs(currents[peak]) * 1e9
+    figures["psr_peak_hz"] = frequency[peak]
+    return figures
+
+
+def psrr_shares(whole, shares):
+    """Each block's share in nA/V, once the shares add up to the whole supply's figure."""
+    total = sum(shares.values())
+    if abs(whole) == 0:
+        raise MeasureError("the whole supply moves no output at 10 kHz, so the sense is misplaced")
+    if abs(total - whole) > PSRR_SHARE_TOLERANCE * abs(whole):
+        raise MeasureError(f"the shares add up to {abs(total) * 1e9:.3g} nA/V against {abs(whole) * 1e9:.3g} "
+                           "for the whole supply, so a block's supply is missing")
+    return {f"share_{block}_10khz": abs(value) * 1e9 for block, value in shares.items()}
+
+
+def step_settle_us(time, iout, supply):
+    """Longest time from a supply edge's midpoint until the output stays within the band of its
+    value at the end of that edge's window."""
+    edges = crossings(time, supply, supply[0] + STEP_EDGE_V)
+    if [direction for _, direction, _ in edges] != [1, -1]:
+        raise MeasureError(f"the supply crosses its step's midpoint {len(edges)} times, not once up and once down")
+    starts = [at for at, _, _ in edges]
+    before = [value for t, value in zip(time, iout) if t < starts[0]]
+    if not before:
+        raise MeasureError("no output before the supply step")
+    live([before[-1] * 1e9], "the output before the supply step")
+    worst = 0.0
+    for start, stop in zip(starts, [at - STEP_EDGE_S for at in starts[1:]] + [time[-1]]):
+        window = [(t, value * 1e9) for t, value in zip(time, iout) if start <= t <= stop]
+        tail = [value for t, value in window if t >= stop - 0.1 * (stop - start)]
+        if len(tail) < 3:
+            raise MeasureError(f"too few points after the edge at {start * 1e6:.1f} us")
+        if max(tail) - min(tail) > STEP_FLAT_NA:
+            raise NoFigure(f"the output still moves by {max(tail) - min(tail):.3g} nA at the end of the "
+                           f"window after the edge at {start * 1e6:.1f} us")
+        final = sum(tail) / len(tail)
+        outside = [t for t, value in window if abs(value - final) > STEP_BAND_NA]
+        settle = (max(outside) - start) if outside else 0.0
+        worst = max(worst, settle * 1e6)
+    return worst
+
+
+def psrr_files(folder):
+    """The sweep, the shares and the step, with the reason for a step figure withheld."""
+    iout_op = column(read_table(os.path.join(folder, "psrr_op.dat")), "iout_op")
+    if len(iout_op) != 1:
+        raise MeasureError("psrr_op.dat: one operating point expected")
+    try:
+        live([iout_op[0] * 1e9], "the output at 870 mV")
+    except NoFigure as reason:
+        raise MeasureError(str(reason)) from None
+    figures = psrr_sweep(*ripple_file(os.path.join(folder, "psrr.dat")))
+    whole = ripple_at(*ripple_file(os.path.join(folder, "psrr_share_all.dat")), 1e4)
+    shares = {block: ripple_at(*ripple_file(os.path.join(folder, f"psrr_share_{block}.dat")), 1e4)
+              for block in PSRR_BLOCKS}
+    figures.update(psrr_shares(whole, shares))
+    step = read_table(os.path.join(folder, "psrr_step.dat"))
+    reasons = []
+    try:
+        figures["step_settle_us"] = step_settle_us(column(step, "time"), column(step, "iout"), column(step, "supply"))
+    except NoFigure as reason:
+        reasons.append(str(reason))
+    return figures, reasons
+
+
 # COMMAND LINE
 
 def print_figures(figures):
@@ -721,7 +853,7 @@ def noise_files(folder):
 
 
 def main(argv):
-    commands = ["transfer", "stability", "refbuf", "pseudor", "pseudor_track", "channel", "noise"] + list(BENCHES)
+    commands = ["transfer", "stability", "refbuf", "sub", "psrr", "pseudor", "pseudor_track", "channel", "noise"] + list(BENCHES)
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: measure.py {{{'|'.join(commands)}}}", file=sys.stderr)
         return 2
@@ -734,6 +866,8 @@ def main(argv):
             result = stability_figures(folder)
         elif argv[1] == "refbuf":
             result = refbuf_figures(folder)
+        elif argv[1] == "sub":
+            result = sub_figures(folder)
         elif argv[1] == "pseudor":
             result = resistor_files(folder)
         elif argv[1] == "pseudor_track":
@@ -742,6 +876,8 @@ def main(argv):
             result = noise_files(folder)
         elif argv[1] == "channel":
             result, reasons = channel_files(folder)
+        elif argv[1] == "psrr":
+            result, reasons = psrr_files(folder)
         else:
             filename, xname, yname, figures = BENCHES[argv[1]]
             columns = read_table(os.path.join(folder, filename))

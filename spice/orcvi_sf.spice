@@ -9,6 +9,4 @@ XMS4 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 * FOLLOWER
 XM1 VDD IN OUT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ wide lvt in weak inversion keeps the gate under 1.4 V at ss_cold
 
-* WIRE LOAD ESTIMATES
-CW1 OUT VSS 5f   $ wire load estimate, 40 um of met1
 .ends orcvi_sf

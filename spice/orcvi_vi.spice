@@ -18,7 +18,8 @@ CW3 IOUT VSS 20f   $ wire load estimate, 150 um of met1 to the macro pin
 .ends orcvi_vi
 
 .subckt orcvi_wells DNW MA1 MA2 MA3 MR1 MR2 MR3 SA0 SA1 SA2 SA3 SR0 SR1 SR2 SR3
-* The p-well of every island of the pseudo-resistor against its deep n-well
+* The p-well of every island of the pseudo-resistor against its deep n-well, with the figures of
+* the kit's sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor
 XWA1 MA1 DNW orcvi_pw2dn area=237 pj=83.4   $ cell island as drawn
 XWA2 MA2 DNW orcvi_pw2dn area=237 pj=83.4   $ same as XWA1
 XWA3 MA3 DNW orcvi_pw2dn area=237 pj=83.4   $ same as XWA1
@@ -37,8 +38,9 @@ XWR3D SR3 DNW orcvi_pw2dn area=241 pj=84.6   $ same as XWA0D
 
 .subckt orcvi_pw2dn PW DNW area=1 pj=1
 * The kit's subcircuit divides a series resistance of 900e-12 by the area in um2, and ngspice
-* then quantises the current to 30 uA. This card keeps the kit's figures and corner scaling
-* without the resistor, which does nothing at nanoamperes.
+* then quantises the current to 30 uA. This card copies the junction of the kit's model without
+* that resistance, sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor, with the kit's corner
+* scaling. The resistor does nothing at nanoamperes.
 D1 PW DNW pw2dn area={area} pj={pj}
 .model pw2dn d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008

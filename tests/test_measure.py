@@ -447,6 +447,228 @@ def test_refbuf_command(tmp_path, monkeypatch, capsys):
     assert float(printed[2]) == pytest.approx(51.83, abs=0.2)
 
 
+# SUBTRACTOR
+
+def write_sub(folder, worst=None, pole=1e6, error=0.0002):
+    """Loop runs and operating points of every case, the worst case at pole 1e5."""
+    for mode in measure.SUB_LOOPS["sub"][1]:
+        for point in measure.POINTS:
+            write_loop(folder, "sub", mode, point, 1e5 if (mode, point) == worst else pole)
+            vsel, vref, vrefi = point / 1000 - 0.0001, 0.8097, 0.7086
+            vsub = vsel - vref + vrefi + error
+            write_table(os.path.join(folder, f"sub_op_{mode}_{point}.dat"),
+                        {"vdd": [1.8], "vsel": [vsel], "vsub": [vsub], "vref": [vref], "vrefi": [vrefi]})
+
+
+def test_sub_known_margin(tmp_path):
+    write_sub(str(tmp_path), pole=1e5)
+    figures = measure.sub_figures(str(tmp_path))
+    assert list(figures) == ["pm_deg"]
+    assert figures["pm_deg"] == pytest.approx(51.83, abs=0.2)
+
+
+@pytest.mark.parametrize("worst", [("normal", 820), ("vsub", 920), ("ch2", 870), ("force", 820)])
+def test_sub_takes_the_worst_case(tmp_path, worst):
+    write_sub(str(tmp_path), worst=worst)
+    assert measure.sub_figures(str(tmp_path))["pm_deg"] == pytest.approx(51.83, abs=0.2)
+
+
+@pytest.mark.parametrize("run", ["stability_sub_force_870_v", "stability_sub_ch2_920_i", "sub_op_vsub_820"])
+def test_sub_refuses_a_missing_run(tmp_path, run):
+    write_sub(str(tmp_path))
+    os.remove(tmp_path / f"{run}.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.sub_figures(str(tmp_path))
+
+
+def test_sub_refuses_a_garbled_run(tmp_path):
+    write_sub(str(tmp_path))
+    (tmp_path / "sub_op_normal_870.dat").write_text(" vsel vsub vref vrefi\n 0.87 0.77 x 0.71\n")
+    with pytest.raises(measure.MeasureError):
+        measure.sub_figures(str(tmp_path))
+
+
+def test_sub_refuses_a_loop_that_never_crosses(tmp_path):
+    write_sub(str(tmp_path))
+    write_loop(str(tmp_path), "sub", "vsub", 870, 1e6, unity=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.sub_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("error", [0.02, -0.02])
+def test_sub_refuses_a_subtractor_that_does_not_follow(tmp_path, error):
+    write_sub(str(tmp_path), error=error)
+    with pytest.raises(measure.MeasureError):
+        measure.sub_figures(str(tmp_path))
+
+
+def test_sub_refuses_an_input_off_its_level(tmp_path):
+    write_sub(str(tmp_path))
+    write_table(str(tmp_path / "sub_op_ch2_920.dat"),
+                {"vsel": [0.82], "vsub": [0.7189], "vref": [0.8097], "vrefi": [0.7086]})
+    with pytest.raises(measure.MeasureError):
+        measure.sub_figures(str(tmp_path))
+
+
+def test_sub_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "sub"]) == 1
+    assert capsys.readouterr().out == ""
+    write_sub(str(tmp_path), worst=("force", 920))
+    assert measure.main(["measure.py", "sub"]) == 0
+    printed = capsys.readouterr().out.split()
+    assert printed[:2] == ["pm_deg", "="]
+    assert float(printed[2]) == pytest.approx(51.83, abs=0.2)
+
+
+# SUPPLY REJECTION
+
+def write_ripple(path, frequency, currents):
+    write_table(path, {"frequency": frequency, "ir": [c.real for c in currents], "ii": [c.imag for c in currents]})
+
+
+def ripple_sweep(low=5e-9, corner=1e4):
+    """One zero: low A/V at low frequency, rising by ten a decade above corner."""
+    frequency = [10.0 ** (step / 20) for step in range(0, 141)]
+    return frequency, [low * (1 + 1j * f / corner) for f in frequency]
+
+
+def write_step(path, throw=5e-9, tau=10e-6, final=60.5e-9, supply=1.8, edges=(50e-6, 450e-6), end=850e-6):
+    """Output steps by throw at each supply edge and decays with tau."""
+    time = [step * 1e-6 for step in range(0, int(end * 1e6) + 1)]
+    iout, vdd = [], []
+    for t in time:
+        high = edges[0] + 0.5e-6 <= t < edges[1] + 0.5e-6
+        vdd.append(supply + (0.05 if high else 0.0))
+        value = final
+        for edge in edges:
+            if t >= edge + 0.5e-6:
+                value = final + throw * math.exp(-(t - edge - 0.5e-6) / tau)
+        iout.append(value)
+    write_table(path, {"time": time, "iout": iout, "supply": vdd})
+
+
+def write_psrr(folder, shares=None, **step):
+    write_table(os.path.join(folder, "psrr_op.dat"), {"iout_op": [60.5e-9]})
+    write_ripple(os.path.join(folder, "psrr.dat"), *ripple_sweep())
+    whole = ripple_sweep()[1][80]
+    write_ripple(os.path.join(folder, "psrr_share_all.dat"), [1e4], [whole])
+    if shares is None:
+        shares = {block: whole / len(measure.PSRR_BLOCKS) for block in measure.PSRR_BLOCKS}
+    for block, value in shares.items():
+        write_ripple(os.path.join(folder, f"psrr_share_{block}.dat"), [1e4], [value])
+    write_step(os.path.join(folder, "psrr_step.dat"), **step)
+
+
+def test_psrr_known_sweep(tmp_path):
+    write_psrr(str(tmp_path))
+    figures, reasons = measure.psrr_files(str(tmp_path))
+    assert reasons == []
+    assert figures["psr_1khz"] == pytest.approx(5.0 * abs(1 + 0.1j), rel=1e-6)
+    assert figures["psr_10khz"] == pytest.approx(5.0 * abs(1 + 1j), rel=1e-6)
+    assert figures["psr_100khz"] == pytest.approx(5.0 * abs(1 + 10j), rel=1e-6)
+    assert figures["psr_peak"] == pytest.approx(5.0 * abs(1 + 1000j), rel=1e-6)
+    assert figures["psr_peak_hz"] == pytest.approx(1e7)
+    assert figures["ripple_1khz_mv"] == pytest.approx(0.1 / (5.0 * abs(1 + 0.1j)) * 1e3, rel=1e-6)
+    assert figures["ripple_100khz_mv"] == pytest.approx(0.1 / (5.0 * abs(1 + 10j)) * 1e3, rel=1e-6)
+
+
+def test_psrr_shares_of_each_block(tmp_path):
+    whole = ripple_sweep()[1][80]
+    shares = {block: 0j for block in measure.PSRR_BLOCKS}
+    shares["ota1"] = whole * 3
+    shares["mir"] = -whole * 2
+    write_psrr(str(tmp_path), shares=shares)
+    figures, _ = measure.psrr_files(str(tmp_path))
+    assert figures["share_ota1_10khz"] == pytest.approx(3 * abs(whole) * 1e9)
+    assert figures["share_mir_10khz"] == pytest.approx(2 * abs(whole) * 1e9)
+    assert figures["share_bias_10khz"] == 0
+
+
+def test_psrr_refuses_shares_that_miss_a_block(tmp_path):
+    write_psrr(str(tmp_path))
+    whole = ripple_sweep()[1][80]
+    write_ripple(str(tmp_path / "psrr_share_wells.dat"), [1e4], [0j])
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_files(str(tmp_path))
+    write_ripple(str(tmp_path / "psrr_share_wells.dat"), [1e4], [-whole / len(measure.PSRR_BLOCKS)])
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_files(str(tmp_path))
+
+
+@pytest.mark.parametrize("run", ["psrr", "psrr_op", "psrr_share_all", "psrr_share_ld", "psrr_step"])
+def test_psrr_refuses_a_missing_run(tmp_path, run):
+    write_psrr(str(tmp_path))
+    os.remove(tmp_path / f"{run}.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_files(str(tmp_path))
+
+
+def test_psrr_refuses_a_garbled_run(tmp_path):
+    write_psrr(str(tmp_path))
+    (tmp_path / "psrr.dat").write_text(" frequency ir ii\n 1 2e-9 x\n 10 2e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_files(str(tmp_path))
+
+
+def test_psrr_refuses_a_sweep_without_1khz(tmp_path):
+    write_psrr(str(tmp_path))
+    frequency = [10.0 ** (step / 7.3) for step in range(0, 50)]
+    write_ripple(str(tmp_path / "psrr.dat"), frequency, [1e-9] * len(frequency))
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_files(str(tmp_path))
+
+
+def test_psrr_refuses_a_macro_that_does_not_convert(tmp_path):
+    write_psrr(str(tmp_path))
+    write_table(str(tmp_path / "psrr_op.dat"), {"iout_op": [1e-12]})
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_files(str(tmp_path))
+
+
+def test_step_settle_known_answer(tmp_path):
+    # 5 nA decaying with 10 us falls within 0.1 nA after 10 us x ln(50), 39.1 us, on 1 us samples
+    write_psrr(str(tmp_path))
+    figures, _ = measure.psrr_files(str(tmp_path))
+    assert figures["step_settle_us"] == pytest.approx(39.1, abs=1.0)
+
+
+@pytest.mark.parametrize("edges", [(50e-6, 450e-6), (60e-6, 400e-6)])
+def test_step_settle_takes_the_slower_edge(tmp_path, edges):
+    write_psrr(str(tmp_path), edges=edges)
+    fast, _ = measure.psrr_files(str(tmp_path))
+    write_psrr(str(tmp_path), edges=edges, tau=20e-6)
+    slow, _ = measure.psrr_files(str(tmp_path))
+    assert slow["step_settle_us"] == pytest.approx(2 * fast["step_settle_us"] - 0.5, abs=2.0)
+
+
+def test_step_settle_never_reached_gives_no_figure(tmp_path):
+    write_psrr(str(tmp_path), tau=200e-6)
+    figures, reasons = measure.psrr_files(str(tmp_path))
+    assert "step_settle_us" not in figures
+    assert reasons and "still moves" in reasons[0]
+    assert "psr_1khz" in figures
+
+
+def test_step_refuses_a_supply_without_its_step(tmp_path):
+    write_psrr(str(tmp_path))
+    write_table(str(tmp_path / "psrr_step.dat"), {"time": [0, 1e-6, 2e-6, 3e-6], "iout": [60e-9] * 4,
+                                                  "supply": [1.8] * 4})
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_files(str(tmp_path))
+
+
+def test_psrr_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "psrr"]) == 1
+    assert capsys.readouterr().out == ""
+    write_psrr(str(tmp_path))
+    assert measure.main(["measure.py", "psrr"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["psr_1khz"]) == pytest.approx(5.025, abs=0.001)
+    assert "step_settle_us" in printed
+
+
 # COMMAND LINE
 
 def test_command_fails_without_data(tmp_path, monkeypatch, capsys):
