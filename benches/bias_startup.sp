@@ -53,7 +53,7 @@ VREFS vrefs 0 0.709
 * MONITOR ON THE MUX'S ATEST GATE, OFF IN NORMAL MODE
 XMTMN vmon 0 atesti 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMTMP vmon vdd atesti vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRISO atesti atest 0 sky130_fd_pr__res_high_po w=0.69 l=425
+XRISO atesti atest 0 sky130_fd_pr__res_high_po w=0.35 l=197.6
 RATEST atest 0 1k
 
 * The nodeset finds the working point for the DC reference. The initial conditions hold the

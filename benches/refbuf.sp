@@ -86,7 +86,7 @@ RENB enbsrc enrefb 50
 XMTRN ref_x enref atesti 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMTRP ref_x enrefb atesti vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 CW4 atesti 0 10f   $ wire load estimate of orcvi_mux
-XRISO atesti atest 0 sky130_fd_pr__res_high_po w=0.69 l=425
+XRISO atesti atest 0 sky130_fd_pr__res_high_po w=0.35 l=197.6
 CATEST atest 0 100p
 RATEST atest 0 1G
 

@@ -110,9 +110,7 @@ XMTMP VMON ENMONB ATESTI VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0
 * TESTER ISOLATION
 * The tester's 100 pF on ATEST would sit on VSUB or VREFI through the gate alone and add a
 * pole inside their loops. 200 kohm in series turns it into a resistive load above 8 kHz.
-XRISO ATESTI ATEST VSS sky130_fd_pr__res_high_po w=0.69 l=425   $ 200 kohm
-
-* WIRE LOAD ESTIMATES
-CW1 OTAIN VSS 5f   $ wire load estimate, 40 um of met1 to OTA1
-CW2 ATESTI VSS 10f   $ wire load estimate, 80 um of met1
+* Only its value matters, not its matching or drift, so it is 0.35 um res_high_po in eight
+* 24.7 um segments, in under half the area of 0.69 um poly.
+XRISO ATESTI ATEST VSS sky130_fd_pr__res_high_po w=0.35 l=197.6   $ 200 kohm as drawn
 .ends orcvi_mux
