@@ -2,6 +2,7 @@ orcvi_refbuf loop gain by double injection, with the loads that VREFI carries in
 .include ../spice/orcvi_bias.spice
 .include ../spice/orcvi_trimdac.spice
 .include ../spice/orcvi_refbuf.spice
+.include ../spice/orcvi_rnet.spice
 .include ../spice/orcvi_pseudor.spice
 .include ../spice/orcvi_vi.spice
 
@@ -41,34 +42,9 @@ XREF vdd 0 vref810 iref ref_x ref_y orcvi_refbuf
 VZREF ref_y ref_x dc 0 ac 0
 IZREF 0 ref_x dc 0 ac 0
 
-* DIVIDER LEGS ON VREFI, AS IN ORCVI_RNET.SPICE
-XR2A1 vin r2a1 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2A2 r2a1 r2a2 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2A3 r2a2 r2a3 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2A4 r2a3 divin 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4A1 divin r4a1 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4A2 r4a1 r4a2 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4A3 r4a2 r4a3 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4A4 r4a3 ref_x 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2B1 vforce r2b1 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2B2 r2b1 r2b2 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2B3 r2b2 r2b3 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2B4 r2b3 divforce 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4B1 divforce r4b1 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4B2 r4b1 r4b2 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4B3 r4b2 r4b3 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4B4 r4b3 ref_x 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2C1 vin2 r2c1 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2C2 r2c1 r2c2 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2C3 r2c2 r2c3 0 sky130_fd_pr__res_high_po w=1 l=500
-XR2C4 r2c3 divin2 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4C1 divin2 r4c1 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4C2 r4c1 r4c2 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4C3 r4c2 r4c3 0 sky130_fd_pr__res_high_po w=1 l=500
-XR4C4 r4c3 ref_x 0 sky130_fd_pr__res_high_po w=1 l=500
-CW1 divin 0 10f   $ wire load estimate of orcvi_rnet
-CW2 divforce 0 10f   $ wire load estimate of orcvi_rnet
-CW3 divin2 0 10f   $ wire load estimate of orcvi_rnet
+* THE DIVIDERS ON VREFI
+* VSUB is left open here, so R1 and R3 carry no current.
+XNET 0 vin vforce vin2 vref810 ref_x nsub divin divforce divin2 ninv orcvi_rnet
 
 * PSEUDO-RESISTOR, WIRED AS IN ORCVI_VI.SPICE
 * Its main string, replica and Rx all return their currents into VREFI. The pass device feeds
@@ -85,7 +61,6 @@ VENB enbsrc 0 {vdd}
 RENB enbsrc enrefb 50
 XMTRN ref_x enref atesti 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMTRP ref_x enrefb atesti vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CW4 atesti 0 10f   $ wire load estimate of orcvi_mux
 XRISO atesti atest 0 sky130_fd_pr__res_high_po w=0.35 l=197.6
 CATEST atest 0 100p
 RATEST atest 0 1G

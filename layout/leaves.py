@@ -9,7 +9,8 @@ OUT = os.path.join("build", "gds")
 GAP = 10.0    # between leaves on the sheet
 
 # Leaves left to right, each drawn by the module of its own name
-LEAVES = ["orcvi_ota2", "orcvi_pseudor", "orcvi_mirror", "orcvi_bias", "orcvi_trimdac", "orcvi_refbuf", "orcvi_sf", "orcvi_ota1", "orcvi_mux"]
+LEAVES = ["orcvi_ota2", "orcvi_pseudor", "orcvi_mirror", "orcvi_bias", "orcvi_trimdac", "orcvi_refbuf",
+          "orcvi_sf", "orcvi_ota1", "orcvi_mux", "orcvi_rnet"]
 SHEET = "orcvi_leaves"
 
 
