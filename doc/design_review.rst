@@ -302,7 +302,7 @@ sourcing two grounded dividers, an unselected pin above the supply, a CH step se
        sampled mode and channel rows kept with 30% margin.
      - Project rows ``testmode_match_mismatch`` and ``channel_match`` (0.5 nA at 3 sigma of 20
        samples) and ``offset_sigma_ch2``; goals on each leaf's area come with its layout.
-       State: met: test mode against normal mode -0.35 to 0.30 nA and channel 2 less channel 1 -0.33 to 0.30 nA at 3 sigma about the mean, offset sigma 1.60 mV on both channels (``.ci/run`` on a clean clone of commit 50452c3, the bias, DAC and reference buffer extracted). Goals met: trim DAC 5,929 um2 (6,000), reference buffer 5,455 um2 (8,000, its divider on 0.35 um poly). Open: the bias at 10,354 um2 against 10,000 after four drawn attempts, in ``signoff/pending``. orcvi_rnet, OTA1, the follower and the mux are not drawn yet, so their goals stand with their layout.
+       State: met: test mode against normal mode -0.35 to 0.30 nA and channel 2 less channel 1 -0.33 to 0.30 nA at 3 sigma about the mean, offset sigma 1.60 mV on both channels (``.ci/run`` on a clean clone of commit 50452c3, the bias, DAC and reference buffer extracted). Goals met: trim DAC 5,929 um2 (6,000), reference buffer 5,455 um2 (8,000, its divider on 0.35 um poly). Open: the bias at 10,354 um2 against 10,000 after four drawn attempts, in ``signoff/pending``. Goals met in ``signoff run signoff/orcvi_sub.toml`` (``.ci/run`` on a clean clone of commit 4af6805): dividers 19,890 um2 (24,000), OTA1 4,036 um2 (5,000), follower 387 um2 (700), mux 572 um2 (700). On every leaf's extraction in the same run, test mode against normal mode -0.36 to 0.40 nA, channel 2 less channel 1 -0.24 to 0.25 nA, offset sigma 1.81 mV.
    * - DR26
      - a decode slip breaks the trim on the tester
      - Nothing checked test mode with CH high. A VIN2 gate enabled by CH alone joins the
@@ -316,3 +316,39 @@ sourcing two grounded dividers, an unselected pin above the supply, a CH step se
        ``crosstalk`` at both levels, and the planted fault ``tests/faults/vin2_decode.patch``,
        which drops the test-mode term from the VIN2 gate's decode. State: met: test mode entered, read at 830 and 910 mV and left at both CH levels at every corner, worst test-mode difference -0.00016 nA, crosstalk 0.00007 nA at worst, and the fault caught at every corner (``.ci/run`` on a clean clone of commit f4e33c4).
 
+Review of the stable drives and the cut core
+--------------------------------------------
+
+A reviewer read the compensated drives, the kick bench and the redrawn pseudo-resistor and OTA2,
+and ran decks of its own on the same netlists with kicks ten times the kick bench's. Every drive
+settled, which closed DR20. The same decks found that the supply had never been driven with a
+signal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 30 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, state
+   * - DR28
+     - datasheet blind
+     - No bench drove the supply with a signal and the datasheet gave no supply rejection, so a
+       chip designer could not budget the supply that feeds the macro. A review .ac run read
+       5.3 nA/V at 1 kHz and 48 nA/V at 10 kHz at tt, and a 50 mV step with a 1 ns edge threw
+       the output by 270 nA.
+     - The psrr bench: an .ac from VDD to IOUT over 1 Hz to 10 MHz at 870 mV and code 32 with
+       IOUT's node at VDD - 0.45 V, each block's share at 10 kHz, and a 50 mV supply step with
+       1 us edges. OTA1 runs at twice its first current, which halved its share (design notes,
+       Supply ripple through OTA1). The datasheet gives the curve, the rejection at 1, 10 and
+       100 kHz and the ripple that keeps the output within 0.1 nA.
+     - Project row ``psr_1khz`` (10 nA/V at every corner). State: met: 6.1, 7.1 and 5.3 nA/V at
+       tt, ss_cold and ff_hot, the step settled within 0.1 nA in 52.6 us at worst (ss_cold)
+       (``.ci/run`` on a clean clone of commit 4af6805, every leaf extracted).
+
+The lesser point of the same review: the island junctions' card in orcvi_wells carried the kit's
+figures without naming their source. Its comment now names the kit's model
+sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor, the same junction without the series
+resistance.

@@ -702,3 +702,186 @@ every run so far.
 
 Every other row moved by less than a tenth of its margin. The supply current fell from 10.5 to
 10.3 uA with the bias's outputs.
+
+Drawing the subtractor's leaves
+-------------------------------
+
+OTA1, the follower, the divider network and the mux are drawn by their own scripts in layout/
+and signed off together in signoff/orcvi_sub.toml, so every leaf of the chain now runs from its
+extraction. The orcvi_vi parent keeps its three wire-load estimates for the routes between its
+leaves, which no drawing holds until the macro is assembled.
+
+- OTA1, 85.4 x 47.3 um. The pair is four 6/8 fingers a side in one row (A A B B B B A A) between
+  L=8 dummies on TAIL, since two fingers a side cannot share drains in a common centroid. The
+  loads are two crossed rows of 3/20 fingers with L=20 dummies held off on VDD, which LVS keeps,
+  so they are in the schematic. XRZ is eight 62.5 um segments, and the 35 x 35 um MIM lies over
+  the resistor, the bias row and the left of the pair. Extraction puts 38 fF on Y and 63 fF on
+  OUT (5 fF each estimated), and 106 fF of plate fringe between Z and OUT beside XCC.
+- Follower, 387 um2. The four 5/1 lvt fingers stand beside the bias row, each row between
+  dummies of its own length whose gates join their diffusions, so LVS drops them.
+- Dividers, 19,890 um2. Each leg is sixteen 1.0 x 124.1 um segments (636 kohm, 1,986 um2) in
+  place of four of 500 um, so the array is near square. The shorter body pays for the twelve
+  extra heads. The 96 rows stand in eight mirrored blocks of twelve (R2A R2B R2C R4C R4B R4A and
+  back), four of them reversed, which cancels linear, quadratic and cubic gradients in every
+  divider's ratio, with a dummy row at each end. R1 and R3 are six 0.35 x 97.5 um rows each in
+  common centroid above the array. 1.0 um is no PCell width of the kit, but both DRC decks take
+  it and Magic extracts the generic device at that width.
+- Mux, 572 um2. The ATEST gates and the input gates sit at the two ends of one row with the
+  logic between them at a 0.46 um gate pitch, so no logic net runs over OTAIN, VSUB or VREFI.
+  XRISO is now 0.35 um res_high_po, eight 24.7 um segments (200 kohm as drawn), since only its
+  value matters. The 0.69 um original would have taken about 300 um2 of poly alone. The gate
+  drives' wiring widened the break-before-make gap between the input gates from 0.21 to
+  0.39 ns at tt, and the gates still never overlap.
+
+The subtractor alone (``signoff run signoff/orcvi_sub.toml``, bench sub: VREFI from the
+reference buffer's schematic, VSUB loaded by OTA2's four input fingers on a drain of their own
+and by the mux's ATEST gate with the tester's 100 pF behind 200 kohm) has 75.6, 80.8 and 68.0
+degrees of margin at tt, ss_cold and ff_hot, worst over 820, 870 and 920 mV, VIN, VIN2, VFORCE
+in test mode and ATEST off and on VSUB. Its planted fault draws the follower without its lvt
+implant, which LVS catches.
+
+The VIN2 decode fault patched the mux's schematic only, and once the mux was drawn the chain
+simulated its extraction, so the fault went uncaught (``.ci/run`` on a clean clone of commit
+4af6805, SIGNOFF FAIL on that fault alone). It now takes the first input of the VIN2 enable
+from CHB in schematic and layout alike, which drops the test-mode term in both.
+
+Supply ripple through OTA1
+--------------------------
+
+With OTA1 extracted, the supply-rejection bench read 10.05 nA/V at 1 kHz at ss_cold against the
+row's 10 nA/V (``signoff sim signoff/orcvi.toml psrr``, every leaf but the dividers extracted).
+Each block's share at 1 kHz, from a copy of the deck that puts the ripple on one block's supply
+at a time at 1 kHz, was 6.4 nA/V through OTA1 and 4.3 through the DAC, both leading the ripple by
+90 degrees, so they add, and a few tenths from each of the rest. OTA1's share comes through its
+Miller capacitor: above its dominant pole XCC holds XM5's gate to the output while VDD moves
+its source, so the output follows VDD, and the loop corrects that only by its gain at the
+ripple's frequency. The share therefore falls as OTA1's crossing rises. On the schematics at
+ss_cold, with the subtractor bench's margin at ff_hot beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA1
+     - OTA1's share at 1 kHz
+     - Subtractor margin, ff_hot
+   * - as drawn, 500 nA tail, 1 uA sink, XCC 2.4 pF
+     - 6.1 nA/V
+     - 67.7 deg
+   * - XCC halved
+     - 3.1 nA/V
+     - 45.1 deg
+   * - tail and sink doubled, XRZ halved
+     - 3.3 nA/V
+     - 48.6 deg
+   * - tail and sink doubled, XRZ kept
+     - 3.3 nA/V
+     - 68.4 deg
+
+We took the last: four tail and eight sink units, 1.5 uA more supply current (11.8 uA at tt).
+Doubling both stages' currents moves the crossing and the output pole together, and XRZ's zero
+then sits below the output pole where it adds phase. The bias row grew inside the pair's width,
+so the leaf kept its 4,036 um2. The rejection at 1 kHz is now 6.1, 7.1 and 5.3 nA/V at tt,
+ss_cold and ff_hot (``.ci/run`` on a clean clone of commit 4af6805).
+
+Supply rejection
+----------------
+
+The output is a PMOS current from VDD, so the ripple reaches it wherever a gate and its source
+see the supply through different paths. The psrr bench feeds every block from the supply
+through a zero-volt source of its own and puts the ripple on one block at a time at 10 kHz. The
+shares add up, as complex values, to the whole supply's figure, and the post refuses a set that
+does not. At tt (``.ci/run`` on a clean clone of commit 4af6805), against 47.3 nA/V in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block alone on the rippled supply
+     - nA/V at 10 kHz
+   * - OTA2
+     - 324.9
+   * - Mirror
+     - 322.6
+   * - Trim DAC
+     - 33.9
+   * - OTA1
+     - 29.4
+   * - Bias
+     - 5.8
+   * - Pseudo-resistor's island junctions
+     - 4.7
+   * - Pseudo-resistor
+     - 1.7
+   * - IOUT's node (the front end)
+     - 1.4
+   * - Reference buffer, follower, mux
+     - 0.6, 0.3, 0.2
+
+- OTA2 and the mirror each move the output by about 320 nA/V alone and cancel to a few nA/V
+  together: OTA2's output stage carries VDD onto the pass and IOUT devices' gate, and the
+  mirror's sources sit on VDD, so only their difference reaches VSG. In the assembled macro
+  OTA2 and the mirror must take VDD from one point, since a ripple between the two enters
+  at the full 320 nA/V.
+- The DAC's share enters at ICTRL, which sets R. Its drawn drain tracks run over the unit
+  gates and put 133 fF between ICTRL and IIN, which follows VDD. With that capacitance removed
+  from the DAC's extraction in a scratch run at ss_cold, the DAC's share at 1 kHz fell from 4.3
+  to 2.8 nA/V. The schematic DAC gave 0.6.
+- OTA1's share is its Miller path, as above. Every share grows with frequency, since each comes
+  through a capacitance or a loop whose gain falls, and near 10 MHz the output follows the
+  ripple at 1.8 uA/V through IOUT's node capacitance into the bench's 10 kohm load.
+- A 50 mV supply step with 1 us edges moves the output by about 3.2 nA and back within 0.1 nA in
+  46.7, 52.6 and 41.4 us at tt, ss_cold and ff_hot.
+
+Figures that moved with the subtractor drawn
+--------------------------------------------
+
+Against ``.ci/run`` on a clean clone of commit 50452c3, ``.ci/run`` on a clean clone of commit
+4af6805 ran every leaf from its extraction and OTA1 at twice its current. These figures moved by
+more than a tenth of their margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Limit
+     - Cause
+   * - Offset sigma of 50 samples, both channels
+     - 1.60 mV
+     - 1.81 mV
+     - 3 mV
+     - a new draw (the netlist changed), and OTA1's loads and XM5 at twice the current
+   * - Reference buffer margin (ff_hot)
+     - 60.1 deg
+     - 59.4 deg
+     - 55 deg
+     - the divider array's wiring on VREFI, about 106 fF to VSS along the legs
+   * - Test mode against normal mode, 3 sigma of 20 samples
+     - -0.35 to 0.30 nA
+     - -0.36 to 0.40 nA
+     - 0.5 nA
+     - a new draw, with sixteen segments in each divider leg
+   * - Channel 2 less channel 1, 3 sigma of 20 samples
+     - -0.33 to 0.30 nA
+     - -0.24 to 0.25 nA
+     - 0.5 nA
+     - a new draw
+   * - Trim codes left, every one of 10 samples
+     - 12
+     - 10
+     - 4
+     - a new draw
+   * - Gain change from 1.62 to 1.98 V after trim (ff_hot)
+     - 0.20%
+     - 0.14%
+     - 0.5%
+     - OTA1's supply rejection
+   * - Supply current (tt)
+     - 10.3 uA
+     - 11.8 uA
+     - 30 uA
+     - OTA1's tail and sink doubled
+
+The sampled test-mode row keeps 0.10 nA of margin at its upper edge. The testmode bench with 20
+samples on the schematic mux and the other leaves as they then stood read 0.42 nA there
+(``signoff sim`` on a scratch configuration), so the draw moved it, not the mux's drawing. Every other row moved by less than a tenth of its margin.

@@ -39,12 +39,13 @@ until the other two gates are off, so two dividers are never joined. Everything 
 input choice is shared, so the channels differ only by their dividers' ratio error, and one
 trim made through VFORCE serves both.
 
-Six leaves are drawn: OTA2 in 3,601 um2, the pseudo-resistor in 27,773 um2, the mirror in
-650 um2, the bias in 10,354 um2, the trim DAC in 5,929 um2 and the reference buffer in
-5,455 um2. The pseudo-resistor stays about nine times the area of a plain 1 MOhm res_high_po
-(about 3,000 um2): its replica string and servo are what make its value Vx/ICTRL exactly, so
-that the tester's trim law holds, and what hold it within 0.5% over 0 to 70 C. OTA1, the
-follower, the dividers and the mux are not drawn yet.
+Every leaf is drawn, 78,647 um2 in all: the pseudo-resistor in 27,773 um2, the dividers in
+19,890, the bias in 10,354, the trim DAC in 5,929, the reference buffer in 5,455, OTA1 in 4,036,
+OTA2 in 3,601, the mirror in 650, the mux in 572 and the follower in 387. The pseudo-resistor
+stays about nine times the area of a plain 1 MOhm res_high_po (about 3,000 um2): its replica
+string and servo are what make its value Vx/ICTRL exactly, so that the tester's trim law holds,
+and what hold it within 0.5% over 0 to 70 C. The macro with its routes, ring and pins is not
+assembled yet.
 
 ## Pins
 
@@ -86,6 +87,11 @@ follower, the dividers and the mux are not drawn yet.
 - The unselected sensor may be grounded or unpowered. Its divider then draws up to 0.62 uA out
   of VREFI, and with VFORCE grounded as well the output moves by less than 0.001 nA.
 - The front end must hold IOUT's node between VDD - 0.6 V and VDD - 0.3 V.
+- The supply's ripple must stay under 14 mV at 1 kHz, 1.96 mV at 10 kHz and 1.36 mV at
+  100 kHz to keep the output within 0.1 nA (worst of the three corners, from the rejection
+  below). The macro holds no regulator, and every figure assumes IOUT's node moves with VDD.
+- A 50 mV supply step with 1 us edges moves the output by about 3.3 nA, and it is back within
+  0.1 nA after 53 us at worst (ss_cold).
 - The trim code must be static while the macro is in use. A change settles like a start-up.
 - The pin currents above are the transfer bench's vref810_ua, vin_ua, vin2_ua and
   vforce_grounded_ua of the sign-off run named under Electrical characteristics, worst of the
@@ -95,12 +101,13 @@ follower, the dividers and the mux are not drawn yet.
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 50452c3
-on 2026-12-25 (SIGNOFF PASS), except where the row names another run. OTA2, the pseudo-resistor,
-the mirror, the bias, the trim DAC and the reference buffer ran from their extracted layouts
-(capacitance only) with the pseudo-resistor's island junctions; OTA1, the follower, the dividers
-and the mux from their schematics with junction areas and wire-load estimates. A row marked
-(extracted) ran on drawn leaves alone; every other row ran on that mix. The corners are tt
+Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone of commit 4af6805
+on 2026-12-26, except where the row names another run. Every leaf ran from its extracted layout
+(capacitance only), with the pseudo-resistor's island junctions and the wire-load estimates of
+the routes between the V-to-I core's leaves, which stand until the macro is assembled. Every
+row of that run was met; its one planted fault that was not caught, the VIN2 decode fault that
+patched the mux's schematic alone, now patches its layout too and is caught (design notes,
+Drawing the subtractor's leaves). The corners are tt
 (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
 70 C, low resistors and capacitors). "After trim" means the tester's trim at 27 C and 1.80 V,
 then the figure at the row's temperature and supply. A row that names no channel is channel 1's
@@ -108,67 +115,77 @@ then the figure at the row's temperature and supply. A row that names no channel
 
 | Parameter | Limit | Typical (tt) | Worst | Worst at |
 |---|---|---|---|---|
-| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.61 nA | 59.61 nA | tt |
-| Output at 870 mV after trim | 54 to 66 nA | 60.23 nA | 60.24 nA | ss_cold |
-| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | | 0.41% | tt, 0 C, 1.80 V |
-| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.39% | ff_hot |
-| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | 0.13% | 0.19% | ff_hot |
-| Nonlinearity against the best-fit line, 820 to 920 mV | 1 nA | 0.03 nA | 0.11 nA | ss_cold |
+| Output at 870 mV, code 32, before trim | 54 to 66 nA | 59.59 nA | 59.59 nA | tt |
+| Output at 870 mV after trim | 54 to 66 nA | 60.20 nA | 60.20 nA | tt |
+| Full-scale gain error after trim, 0 to 70 C and supply | 5% (2% stretch) | | 0.42% | tt, 0 C, 1.80 V |
+| Gain error after trim, every one of 10 mismatch samples | 5% | | 1.36% | ff_hot |
+| Gain change from 1.62 to 1.98 V after trim, 27 C | 0.5% | 0.08% | 0.14% | ff_hot |
+| Nonlinearity against the best-fit line, 820 to 920 mV | 1 nA | 0.03 nA | 0.12 nA | ss_cold |
 | Output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | 0.03 nA | 0.11 nA | ff_hot |
 | Trim codes left at either end | 4 | 30 | 18 | ss_cold |
-| Trim codes left, every one of 10 mismatch samples | 4 | | 12 | ss_cold |
+| Trim codes left, every one of 10 mismatch samples | 4 | | 10 | ss_cold |
 | Largest resistance step between neighbouring codes (extracted) | 3% | 1.56% | 1.56% | ff_hot |
 | Largest DAC step, every one of 20 mismatch samples (extracted) | 3% | | 1.81% | ss_cold |
 | DAC monotonic, every one of 20 mismatch samples (extracted) | every sample | | every sample | tt and ss_cold |
-| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.60 mV | | tt |
-| Supply current | 30 uA | 10.3 uA | | tt |
-| Phase margin, subtractor loop, either channel | 55 deg | 74.5 deg | 67.2 deg | ff_hot |
+| Input-referred offset before trim, sigma of 50 samples | 3 mV | 1.81 mV | | tt |
+| Supply current | 30 uA | 11.8 uA | | tt |
+| Phase margin, subtractor loop, either channel | 55 deg | 75.0 deg | 67.4 deg | ff_hot |
 | Phase margin, V-to-I loop | 55 deg | | 65.3 deg | ss_cold |
-| Phase margin, reference buffer loop | 55 deg | | 60.1 deg | ff_hot |
+| Phase margin, reference buffer loop | 55 deg | | 59.4 deg | ff_hot |
 | Phase margin, pseudo-resistor servo loop | 55 deg | | 63.7 deg | ss_cold |
 | Phase margin, CTAT follower loop of the bias | 55 deg | | 73.7 deg | ff_hot |
 | Phase margin, worst pseudo-resistor gate drive | 55 deg | | 70.6 deg | ss_cold |
 | Peak loop gain, bias core / start-up / core cascode | -6 dB | | -9.0 / -85.8 / -30.3 dB | ss_cold, ff_hot, ss_cold |
-| IOUT ripple 5 us after seven 2 nA, 20 ns kicks | 0.05 nA | 0.0020 nA | 0.0020 nA | tt |
+| IOUT ripple 5 us after seven 2 nA, 20 ns kicks | 0.05 nA | 0.0020 nA | 0.0020 nA | ff_hot |
 | Every kicked node rose by 1 uV to 10 mV | 1 | | 1 | every corner |
 | Settling after a 10 us or 1 ms supply ramp | 1000 us | | 522 us | ss_cold, 10 us ramp |
-| Settling from a zero-current bias state | 1000 us | 331 us | 485 us | ss_cold |
+| Settling from a zero-current bias state | 1000 us | 332 us | 484 us | ss_cold |
 | Test mode against normal mode, same input, CH low and high | 0.5 nA | -0.0001 nA | -0.0002 nA | ss_cold |
-| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples, CH low and high | 0.5 nA | -0.35 to 0.30 nA | | tt |
+| Same at 920 mV, mean ± 3 sigma of 20 mismatch samples, CH low and high | 0.5 nA | -0.36 to 0.40 nA | | tt |
 | Test mode entered, trimmed through VFORCE and left, CH low and high | every corner | entered | entered | every corner |
-| Output change with VFORCE grounded, normal mode | 0.5 nA | | -0.0005 nA | ss_cold |
-| Output change with both sensors grounded, test mode | 0.5 nA | -0.0013 nA | -0.0030 nA | ss_cold |
-| Channel 2 output at 870 mV, code 32, before trim | 54 to 66 nA | 59.61 nA | 59.61 nA | tt |
-| Channel 2 output at 870 mV after trim | 54 to 66 nA | 60.23 nA | 60.24 nA | ss_cold |
-| Channel 2 full-scale gain error after trim, 0 to 70 C and supply | 5% | | 0.41% | tt, 0 C, 1.80 V |
-| Channel 2 nonlinearity, 820 to 920 mV | 1 nA | 0.03 nA | 0.11 nA | ss_cold |
+| Output change with VFORCE grounded, normal mode | 0.5 nA | -0.0001 nA | -0.0004 nA | ss_cold |
+| Output change with both sensors grounded, test mode | 0.5 nA | -0.0013 nA | -0.0025 nA | ss_cold |
+| Channel 2 output at 870 mV, code 32, before trim | 54 to 66 nA | 59.59 nA | 59.59 nA | tt |
+| Channel 2 output at 870 mV after trim | 54 to 66 nA | 60.20 nA | 60.20 nA | tt |
+| Channel 2 full-scale gain error after trim, 0 to 70 C and supply | 5% | | 0.42% | tt, 0 C, 1.80 V |
+| Channel 2 nonlinearity, 820 to 920 mV | 1 nA | 0.03 nA | 0.12 nA | ss_cold |
 | Channel 2 output change for a node from VDD - 0.6 to VDD - 0.3 V | 1 nA | 0.03 nA | 0.11 nA | ff_hot |
-| Channel 2 offset before trim, sigma of 50 samples | 3 mV | 1.60 mV | | tt |
-| Channel 2 less channel 1 at 920 mV, mean ± 3 sigma of 20 mismatch samples | ± 0.5 nA | -0.33 to 0.30 nA | | tt |
-| Output change while the unselected input sweeps 820 to 920 mV, CH low and high | 0.05 nA | 0.00002 nA | 0.00008 nA | ss_cold |
+| Channel 2 offset before trim, sigma of 50 samples | 3 mV | 1.81 mV | | tt |
+| Channel 2 less channel 1 at 920 mV, mean ± 3 sigma of 20 mismatch samples | ± 0.5 nA | -0.24 to 0.25 nA | | tt |
+| Output change while the unselected input sweeps 820 to 920 mV, CH low and high | 0.05 nA | 0.00001 nA | 0.00006 nA | ss_cold |
 | Settling within 0.5 nA after a CH edge, VIN at 820 and VIN2 at 920 mV | 200 us | 85 us | 97 us | ss_cold |
 | Time the VIN and VIN2 gates are both on across the CH edges | 0 ns | 0 ns | 0 ns | every corner |
-| Channel 1 change at 870 mV with VIN2 and VFORCE grounded | ± 0.5 nA | -0.0002 nA | -0.0009 nA | ss_cold |
-| Channel 2 change at 870 mV with VIN and VFORCE grounded | ± 0.5 nA | -0.0002 nA | -0.0009 nA | ss_cold |
-| Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0003 nA | 0.041 nA | ff_hot |
-| Model against transistors at 870 mV, channel 2 | 1.5 nA | 0.0003 nA | 0.041 nA | ff_hot |
-| Model against transistors at 870 mV, codes 0 and 63 and the trimmed code | 1.5 nA | 0.13 nA | 0.15 nA | ss_cold |
+| Channel 1 change at 870 mV with VIN2 and VFORCE grounded | ± 0.5 nA | -0.0002 nA | -0.0007 nA | ss_cold |
+| Channel 2 change at 870 mV with VIN and VFORCE grounded | ± 0.5 nA | -0.0002 nA | -0.0007 nA | ss_cold |
+| Model against transistors at 870 mV, code 32 | 1.5 nA | 0.0007 nA | 0.041 nA | ff_hot |
+| Model against transistors at 870 mV, channel 2 | 1.5 nA | 0.0007 nA | 0.041 nA | ff_hot |
+| Model against transistors at 870 mV, codes 0 and 63 and the trimmed code | 1.5 nA | 0.13 nA | 0.16 nA | ss_cold |
 | Model against transistors, 820 to 920 mV, 0 to 70 C, supply, codes 0, 32, 33 (trimmed) and 63 | 1.5 nA | | 0.34 nA | tt, code 0, 0 C, 1.80 V |
 | Trim yield of 1,000 model dies, 5% after trim | | 100% | 100% | every corner |
-| Output noise over 0.1 to 10 Hz, 870 mV, code 32 | 100 pA rms | 20.2 pA | 21.5 pA | ff_hot (19.1 pA at ss_cold) |
+| Output noise over 0.1 to 10 Hz, 870 mV, code 32 | 100 pA rms | 20.3 pA | 21.7 pA | ff_hot (19.2 pA at ss_cold) |
 | Input-referred noise density at 1 Hz | | 9.4 uV/rtHz | 10.0 uV/rtHz | ss_cold (8.7 at ff_hot) |
 | V-to-I stage alone, nonlinearity at 0, 27 and 70 C (extracted, signoff/orcvi_vi.toml) | 1 nA | 0.03 nA | 0.14 nA | ss_cold, 0 C |
 | Bias alone, start from a zero-current core (extracted, signoff/orcvi_bias.toml) | 1000 us | 24.1 us | 34.0 us | ss_cold |
 | Trim DAC alone on its bias, largest step (extracted, signoff/orcvi_trimdac.toml) | 3% | 1.56% | 1.56% | ff_hot |
-| Reference buffer alone, loop margin with its loads (extracted, signoff/orcvi_refbuf.toml) | 55 deg | 69.8 deg | 64.9 deg | ff_hot |
+| Reference buffer alone, loop margin with its loads (extracted, signoff/orcvi_refbuf.toml) | 55 deg | 70.2 deg | 64.9 deg | ff_hot |
+| Subtractor alone, loop margin with its loads (extracted, signoff/orcvi_sub.toml) | 55 deg | 75.6 deg | 68.0 deg | ff_hot |
+| Output change per volt of supply ripple at 1 kHz, 870 mV, code 32 | 10 nA/V | 6.1 nA/V | 7.1 nA/V | ss_cold |
+| Same at 10 kHz | | 47.3 nA/V | 51.1 nA/V | ss_cold |
+| Same at 100 kHz | | 66.8 nA/V | 73.5 nA/V | ff_hot |
+| Largest over 1 Hz to 10 MHz, at 10 MHz | | 1.78 uA/V | 1.78 uA/V | tt |
+| Supply ripple that keeps the output within 0.1 nA, at 1 / 10 / 100 kHz | | 16.3 / 2.12 / 1.50 mV | 14.0 / 1.96 / 1.36 mV | ss_cold, ss_cold, ff_hot |
+| Time to within 0.1 nA after a 50 mV supply step, 1 us edges | | 46.7 us | 52.6 us | ss_cold |
 
 The first three model rows are the model bench of the same run. The fourth comes from the model
 coverage record (`make model-coverage`, model parameters from tt, run before the second channel
 was added and not rerun since) and the fifth from the trim yield record (`make trim-yield`, on
 the model parameters and the mismatch spread of the run of commit f4e33c4, before the bias, DAC
 and reference buffer were drawn), both in doc/records/. The noise rows are the noise bench of the
-same run. The last four rows are the drawn leaves' own configurations, from `signoff run CONFIG
---release` of each on the same clean clone after `.ci/run`. The untrimmed output at ss_cold and ff_hot (53.1 and 68.5 nA at
+same run. The five rows of a block alone are the drawn leaves' own configurations, each run by
+the same `.ci/run` (`signoff run CONFIG`). The supply-rejection rows are the psrr bench of the
+same run, with IOUT's node held 0.45 V under VDD so that it moves with the ripple. Above
+1 MHz the output follows the ripple through IOUT's node capacitance into the bench's 10 kOhm
+load, so the 10 MHz figure depends on the front end's input impedance. The untrimmed output at ss_cold and ff_hot (53.1 and 68.5 nA at
 code 32, from the model bench's transistor run) lies outside 54 to 66 nA before trim, which is
 what the trim is for; the tester's trim gives codes 45 and 20 there, and 33 at tt. The test-access logic closes timing with 68.05
 and 0.92 ns of setup and hold slack at the slow corner and 69.34 and 0.28 ns at the fast corner,
@@ -197,8 +214,15 @@ bench's data (`python3 tools/plot_noise.py RUN` on the run folder of the same si
 
 ![Noise at tt](noise.png)
 
-The six drawn leaves (OTA2, pseudo-resistor, mirror, bias, trim DAC and reference buffer, left to
-right), rendered from `make layout` by `layout/render.py`:
+Output change per volt of supply ripple from 1 Hz to 10 MHz, and the output through a 50 mV
+supply step with 1 us edges, at 870 mV and code 32 at tt, from the psrr bench's data (`python3
+tools/plot_psrr.py RUN` on the run folder of the same sign-off):
+
+![Supply rejection at tt](psrr.png)
+
+The ten drawn leaves (OTA2, pseudo-resistor, mirror, bias, trim DAC, reference buffer,
+follower, OTA1, mux and dividers, left to right), rendered from `make layout` by
+`layout/render.py`:
 
 ![Drawn leaves](orcvi_leaves.png)
 
@@ -275,9 +299,15 @@ trim, whose simulated worst case is 1.08% over the mismatch samples.
 
 - Noise was run as a .noise analysis at 870 mV and code 32 only. ngspice's devices are silent in
   transient, so no transient bench carries noise.
-- OTA1, the follower, the resistor network and the mux are not drawn yet. They ran from their
-  schematics with wire-load estimates, so every row that runs the whole chain ran on a mix of
-  extracted and schematic leaves.
+- The macro is not assembled yet. Every leaf ran from its extraction, but the routes between
+  the leaves are not drawn: the V-to-I core keeps three wire-load estimates for its routes, and
+  the other routes carry none. The supply shares assume every block's VDD is one node, and OTA2
+  and the mirror move the output by about 320 nA/V each when either alone sees the ripple
+  (design notes, Supply rejection).
+- Supply rejection was run at 870 mV and code 32 only, from VDD alone (the inputs, VREF810 and
+  the logic pins clean), with one 50 mV step.
+- The subtractor's own configuration takes VREFI and its bias from the schematics of the
+  reference buffer and the bias, which it does not list.
 - The bias misses its area goal (10,354 um2 against 10,000, four drawn attempts, design notes,
   Area of the bias); the row stands in signoff/pending, so signoff/orcvi_bias.toml ends SIGNOFF
   OPEN and its release run fails on that goal alone.
