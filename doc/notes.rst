@@ -743,7 +743,11 @@ implant, which LVS catches.
 The VIN2 decode fault patched the mux's schematic only, and once the mux was drawn the chain
 simulated its extraction, so the fault went uncaught (``.ci/run`` on a clean clone of commit
 4af6805, SIGNOFF FAIL on that fault alone). It now takes the first input of the VIN2 enable
-from CHB in schematic and layout alike, which drops the test-mode term in both.
+from CHB in schematic and layout alike, which drops the test-mode term in both, and its entry
+rebuilds the layout (``build = "make layout"``), without which the copy kept the clean GDS and
+the fault went uncaught once more (``.ci/run`` on a clean clone of commit c1131e3). The patched
+mux has one poly spacing error beside the doubled CHB contact, which no check of the fault's
+run reads.
 
 Supply ripple through OTA1
 --------------------------

@@ -32,12 +32,15 @@ through VFORCE serves both channels, which differ by their dividers' ratio error
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 4af6805 on 2026-12-26 (exit 0 in 26 minutes
-on 8 cores, with an empty HOME). Its run of signoff/orcvi.toml met every one of the 64 rows and
-caught 3 of its 4 planted faults: the VIN2 decode fault still patched the mux's schematic alone,
-which the chain no longer simulates now that the mux is drawn. That fault now patches the mux's
-layout too, and is caught at tt by the test-mode bench (``signoff sim`` of the patched tree), so
-the next commit changes only the fault and the documents. Every leaf ran from its extracted
+Figures from `.ci/run` on a clean clone of commit 4af6805 on 2026-12-26 (26 minutes on 8 cores,
+with an empty HOME). Its run of signoff/orcvi.toml met every one of the 64 rows and caught 3 of
+its 4 planted faults, so it ended SIGNOFF FAIL and `.ci/run` failed. The VIN2 decode fault still
+patched the mux's schematic alone, which the chain no longer simulates now that the mux is
+drawn. The fault now patches the mux's layout too and rebuilds it, and its own run in
+`signoff run signoff/orcvi.toml --only faults` missed test-mode entry at tt, ss_cold and ff_hot
+(that run was stopped before its clean pass ended). The commits since change only the fault and
+the documents, and `.ci/run` on a clean clone of commit c1131e3 gave the same table line for
+line. Every leaf ran from its extracted
 layout (capacitance only), with the pseudo-resistor's island junctions and the wire-load
 estimates of the routes between the V-to-I core's leaves, which stand until the macro is
 assembled. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), with

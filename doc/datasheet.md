@@ -105,9 +105,9 @@ Figures are from `signoff run signoff/orcvi.toml` in `.ci/run` on a clean clone 
 on 2026-12-26, except where the row names another run. Every leaf ran from its extracted layout
 (capacitance only), with the pseudo-resistor's island junctions and the wire-load estimates of
 the routes between the V-to-I core's leaves, which stand until the macro is assembled. Every
-row of that run was met; its one planted fault that was not caught, the VIN2 decode fault that
-patched the mux's schematic alone, now patches its layout too and is caught (design notes,
-Drawing the subtractor's leaves). The corners are tt
+row of that run was met. Its one planted fault that was not caught, the VIN2 decode fault that
+patched the mux's schematic alone, now patches and rebuilds its layout too, and test-mode entry
+misses under it at every corner (design notes, Drawing the subtractor's leaves). The corners are tt
 (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V,
 70 C, low resistors and capacitors). "After trim" means the tester's trim at 27 C and 1.80 V,
 then the figure at the row's temperature and supply. A row that names no channel is channel 1's
