@@ -352,3 +352,22 @@ The lesser point of the same review: the island junctions' card in orcvi_wells c
 figures without naming their source. Its comment now names the kit's model
 sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor, the same junction without the series
 resistance.
+
+Servo margin over the trim codes
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 30 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, state
+   * - DR29
+     - documents overclaim
+     - The servo margin, claimed for every code, was run at code 32 alone; low codes fall
+       under 55 degrees.
+     - The documents name code 32 and the failing codes.
+     - Row ``phase_margin_servo``. State: met at code 32 only.

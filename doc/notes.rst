@@ -296,7 +296,7 @@ PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
      - pm_ref_deg
      - 60.1 deg
      - ff_hot
-   * - Pseudo-resistor servo
+   * - Pseudo-resistor servo, code 32
      - SERVO to VC; normal mode and ATEST on VSUB
      - pm_servo_deg
      - 63.7 deg
@@ -326,6 +326,9 @@ PMOS gate line in turn, and reads IOUT and every drive over the last 5 us.
      - cascode_gain_db
      - -30.3 dB
      - ss_cold
+
+At low trim codes the servo's margin is under 55 deg: it fails at code 0 at tt, ss_cold and
+ff_hot, at code 4 at tt and ss_cold, and at code 8 at ss_cold.
 
 The mux's gate interlock is a loop of logic: each enable watches the other two gates' drives.
 At any static CH and TEST_MODE two of the three NOR gates have a decode input high, which holds

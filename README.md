@@ -61,7 +61,7 @@ VIN2 (CH high); a row that names no channel is channel 1's.
 | DAC monotonic, every one of 20 mismatch samples | every sample | every sample | tt and ss_cold |
 | Input-referred offset before trim, sigma of 50 samples | at most 3 mV | 1.81 mV | tt |
 | Supply current | at most 30 uA | 11.8 uA | tt |
-| Phase margin, subtractor (both channels) / V-to-I / reference / servo | at least 55 deg | 67.4 / 65.3 / 59.4 / 63.7 deg | ff_hot, ss_cold, ff_hot, ss_cold |
+| Phase margin, subtractor (both channels) / V-to-I / reference / servo | at least 55 deg | 67.4 / 65.3 / 59.4 / 63.7 (code 32) deg | ff_hot, ss_cold, ff_hot, ss_cold |
 | Phase margin of the CTAT follower loop in the bias core | at least 55 deg | 73.7 deg | ff_hot |
 | Phase margin of the worst pseudo-resistor gate drive | at least 55 deg | 70.6 deg | ss_cold |
 | Peak loop gain of the bias core / start-up / core cascode | at most -6 dB | -9.0 / -85.8 / -30.3 dB | ss_cold, ff_hot, ss_cold |
@@ -105,6 +105,9 @@ VIN2 (CH high); a row that names no channel is channel 1's.
 | Derate applied by the timing | at least 5% | 5.0% | |
 | Output noise over 0.1 to 10 Hz, 870 mV, code 32 | at most 100 pA rms | 21.7 pA | ff_hot |
 | Output change per volt of supply ripple at 1 kHz, 870 mV, code 32 | at most 10 nA/V | 7.1 nA/V | ss_cold |
+
+At low trim codes the servo's margin is under 55 deg: it fails at code 0 at tt, ss_cold and
+ff_hot, at code 4 at tt and ss_cold, and at code 8 at ss_cold.
 
 Rows from the pseudo-resistor string to the VIN-grounded row, the gate-drive, loop-gain and kick
 rows, every channel 2 row, the channel rows, the model's code and output rows, the two DAC

@@ -132,7 +132,7 @@ then the figure at the row's temperature and supply. A row that names no channel
 | Phase margin, subtractor loop, either channel | 55 deg | 75.0 deg | 67.4 deg | ff_hot |
 | Phase margin, V-to-I loop | 55 deg | | 65.3 deg | ss_cold |
 | Phase margin, reference buffer loop | 55 deg | | 59.4 deg | ff_hot |
-| Phase margin, pseudo-resistor servo loop | 55 deg | | 63.7 deg | ss_cold |
+| Phase margin, pseudo-resistor servo loop, code 32 | 55 deg | | 63.7 deg | ss_cold |
 | Phase margin, CTAT follower loop of the bias | 55 deg | | 73.7 deg | ff_hot |
 | Phase margin, worst pseudo-resistor gate drive | 55 deg | | 70.6 deg | ss_cold |
 | Peak loop gain, bias core / start-up / core cascode | -6 dB | | -9.0 / -85.8 / -30.3 dB | ss_cold, ff_hot, ss_cold |
@@ -175,6 +175,9 @@ then the figure at the row's temperature and supply. A row that names no channel
 | Largest over 1 Hz to 10 MHz, at 10 MHz | | 1.78 uA/V | 1.78 uA/V | tt |
 | Supply ripple that keeps the output within 0.1 nA, at 1 / 10 / 100 kHz | | 16.3 / 2.12 / 1.50 mV | 14.0 / 1.96 / 1.36 mV | ss_cold, ss_cold, ff_hot |
 | Time to within 0.1 nA after a 50 mV supply step, 1 us edges | | 46.7 us | 52.6 us | ss_cold |
+
+At low trim codes the servo's margin is under 55 deg: it fails at code 0 at tt, ss_cold and
+ff_hot, at code 4 at tt and ss_cold, and at code 8 at ss_cold.
 
 The first three model rows are the model bench of the same run. The fourth comes from the model
 coverage record (`make model-coverage`, model parameters from tt, run before the second channel
