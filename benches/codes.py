@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -14,7 +12,6 @@ LOW = 0.820
 MIDDLE = 0.870
 HIGH = 0.920
 TARGET_GAIN_UAV = 1.0
-TIMEOUT_S = 3600
 DATA = "codes.dat"
 TABLE = "gains.dat"
 COLUMNS = ("iout820", "iout870", "iout920")
@@ -92,21 +89,6 @@ quit
 """
 
 
-def simulate(name, text, folder):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    with open(log) as handle:
-        words = handle.read()
-    if result.returncode != 0 or re.search(r"^\s*Error|no convergence|singular matrix|Timestep too small",
-                                           words, re.I | re.M):
-        raise measure.MeasureError(f"ngspice failed on {path}, see {log}")
-
-
 # FIGURES
 
 def gains(low, high):
@@ -179,9 +161,9 @@ def main():
         print(f"codes.py: the run's environment is incomplete ({error})", file=sys.stderr)
         return 2
     try:
-        simulate("codes", deck(header, netlist), folder)
+        measure.run_deck("codes", deck(header, netlist), folder)
         figures = folder_figures(folder)
-    except (measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except measure.MeasureError as error:
         print(f"codes.py: {error}", file=sys.stderr)
         return 1
     measure.print_figures(figures)

@@ -3,6 +3,7 @@ import cmath
 import math
 import os
 import re
+import subprocess
 import sys
 
 
@@ -40,6 +41,37 @@ def column(columns, name):
     if name not in columns:
         raise MeasureError(f"no column {name} among {sorted(columns)}")
     return columns[name]
+
+
+# DECK RUNS
+
+# A run stops on the deck's own iteration and step counts, never on the clock: a limit in
+# seconds passes on one machine and fails the same deck on a slower one.
+DECK_FAILURES = re.compile(r"^\s*Error|Transient op finished|no convergence|singular matrix|Timestep too small"
+                           r"|is not available", re.I | re.M)
+
+
+def deck_failed(returncode, log_text):
+    """True when ngspice exited with an error or its log shows an unconverged or failed analysis."""
+    return returncode != 0 or DECK_FAILURES.search(log_text) is not None
+
+
+def run_deck(name, text, folder):
+    """Write NAME.sp in FOLDER, run it in ngspice batch mode into NAME.log, and fail unless it ran clean."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + ".log")
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise MeasureError(f"ngspice could not run {path}: {error}") from None
+    with open(log) as handle:
+        words = handle.read()
+    if deck_failed(result.returncode, words):
+        raise MeasureError(f"ngspice failed on {path}, see {log}")
 
 
 # LINE FIT

@@ -445,8 +445,8 @@ def run_model(folder, parameters, temp, vdd, v_iout, **pins):
 def fit_parameters(folder, header_path, netlist, temp, vdd):
     header = trimbench.header_text(header_path, temp, vdd)
 
-    trimbench.simulate("pseudor", block_deck("orcvi model: pseudo-resistor at code 32 at mid-scale", header,
-                                             netlist, PSEUDOR_CIRCUIT, pseudor_analyses()), folder)
+    measure.run_deck("pseudor", block_deck("orcvi model: pseudo-resistor at code 32 at mid-scale", header,
+                                           netlist, PSEUDOR_CIRCUIT, pseudor_analyses()), folder)
     names = [f"r_t{int(t)}" for t in TEMPS] + ["r_vlow", "r_vhigh"]
     r = read_values(os.path.join(folder, "pseudor.log"), names)
     parameters = {}
@@ -456,18 +456,18 @@ def fit_parameters(folder, header_path, netlist, temp, vdd):
     parameters["RCurvePerK2"] = string["curve_per_k2"]
     parameters["RSupplyPerV"] = supply_fit(r["r_vlow"], r["r_vhigh"], r["r_t27"])
 
-    trimbench.simulate("subtractor", block_deck("orcvi model: subtractor in both modes and on both channels",
-                                                header, netlist, SUBTRACTOR_CIRCUIT, subtractor_analyses(vdd)),
-                       folder)
+    measure.run_deck("subtractor", block_deck("orcvi model: subtractor in both modes and on both channels",
+                                              header, netlist, SUBTRACTOR_CIRCUIT, subtractor_analyses(vdd)),
+                     folder)
     parameters.update(subtractor_parameters(os.path.join(folder, "subtractor.log")))
 
-    trimbench.simulate("trimdac", block_deck("orcvi model: trim DAC at codes 0 and 63", header, netlist,
-                                             TRIMDAC_CIRCUIT, trimdac_analyses(vdd)), folder)
+    measure.run_deck("trimdac", block_deck("orcvi model: trim DAC at codes 0 and 63", header, netlist,
+                                           TRIMDAC_CIRCUIT, trimdac_analyses(vdd)), folder)
     d = read_values(os.path.join(folder, "trimdac.log"), ["ictrl_0", "ictrl_63"])
     parameters["K0"] = k0_fit(d["ictrl_0"], d["ictrl_63"])
 
-    trimbench.simulate("mirror", block_deck("orcvi model: mirror against its node voltage", header, netlist,
-                                            STAGE_CIRCUIT, stage_analyses(vdd)), folder)
+    measure.run_deck("mirror", block_deck("orcvi model: mirror against its node voltage", header, netlist,
+                                          STAGE_CIRCUIT, stage_analyses(vdd)), folder)
     names = []
     for number in range(len(ROOM_STEPS)):
         names += [f"room_{number}", f"out_{number}", f"node_{number}", f"stage_{number}"]
@@ -485,7 +485,7 @@ def fit_parameters(folder, header_path, netlist, temp, vdd):
 def chain_at_middle(folder, header_path, netlist, temp, vdd):
     """IOUT and its node at 870 mV and code 32, on channel 1 and on channel 2."""
     header = trimbench.header_text(header_path, temp, vdd)
-    trimbench.simulate("chain", trimbench.deck(header, netlist, 32, False, chain_analyses(vdd)), folder)
+    measure.run_deck("chain", trimbench.deck(header, netlist, 32, False, chain_analyses(vdd)), folder)
     values = read_values(os.path.join(folder, "chain.log"), ["iout_chain", "node_chain", "iout_ch2", "node_ch2"])
     check_alive(values["iout_chain"])
     check_alive(values["iout_ch2"])
@@ -558,7 +558,7 @@ def chain_at_code(folder, header_path, netlist, temp, vdd, code):
     name = f"chain_code{code}"
     analyses = (f"alter VSENSE dc={MIDDLE}\nop\nlet iout_code{code} = i(VLOAD)\nlet node_code{code} = v(iout)\n"
                 f"print iout_code{code} node_code{code}")
-    trimbench.simulate(name, trimbench.deck(header, netlist, code, False, analyses), folder)
+    measure.run_deck(name, trimbench.deck(header, netlist, code, False, analyses), folder)
     values = read_values(os.path.join(folder, name + ".log"), [f"iout_code{code}", f"node_code{code}"])
     check_alive(values[f"iout_code{code}"])
     return values[f"iout_code{code}"], values[f"node_code{code}"]

@@ -21,7 +21,7 @@ def transistor_sweep(folder, header_path, netlist, temp, vdd, code):
     header = trimbench.header_text(header_path, temp, vdd)
     analyses = (f"dc VSENSE {INPUTS[0]} {INPUTS[-1]} 0.02\nlet iout = i(VLOAD)\nlet node = v(iout)\n"
                 f"wrdata {name}.dat iout node")
-    trimbench.simulate(name, trimbench.deck(header, netlist, code, False, analyses), folder)
+    measure.run_deck(name, trimbench.deck(header, netlist, code, False, analyses), folder)
     columns = measure.read_table(os.path.join(folder, name + ".dat"))
     volts = measure.column(columns, "v-sweep")
     if len(volts) != len(INPUTS) or any(abs(v - w) > 1e-6 for v, w in zip(volts, INPUTS)):

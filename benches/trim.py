@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -135,28 +134,13 @@ def read_witness(folder, name):
     return float(values[0])
 
 
-def simulate(name, text, folder):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=900)
-    with open(log) as handle:
-        words = handle.read()
-    if result.returncode != 0 or re.search(r"^\s*Error|Transient op finished|no convergence|singular matrix",
-                                           words, re.I | re.M):
-        raise measure.MeasureError(f"ngspice failed on {path}, see {log}")
-
-
 # TRIM AND MEASUREMENT
 
 def tester_code(folder, header_path, netlist):
     header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
     analyses = (f"dc VFORCES {FORCE_LOW} {FORCE_HIGH} {FORCE_HIGH - FORCE_LOW:.3f}\n"
                 "let iout = i(VLOAD)\nwrdata trimread.dat iout\n" + witness_line(netlist))
-    simulate("trimread", deck(header, netlist, 32, True, analyses), folder)
+    measure.run_deck("trimread", deck(header, netlist, 32, True, analyses), folder)
     columns = measure.read_table(os.path.join(folder, "trimread.dat"))
     volts = measure.column(columns, "v-sweep")
     amps = measure.column(columns, "iout")
@@ -236,7 +220,7 @@ def trimmed_figures(folder, header_path, netlist, code, temp, vdd, supply=False,
     if supply:
         analyses += supply_sweeps() + "\n"
     analyses += (f"alterparam vdd={TRIM_VDD}\nreset\noption temp={TRIM_TEMP:g}\n" + witness_line(netlist))
-    simulate("trimmed", deck(header, netlist, code, False, analyses), folder)
+    measure.run_deck("trimmed", deck(header, netlist, code, False, analyses), folder)
     figures = channel_figures(folder, "", full)
     if second:
         figures.update({"ch2_" + name: value for name, value in channel_figures(folder, "ch2_", full).items()})
@@ -279,7 +263,7 @@ def main():
         same_draw(witness_read, witness_trimmed)
         figures["witness_read_mv"] = witness_read
         figures["witness_trimmed_mv"] = witness_trimmed
-    except (measure.MeasureError, ValueError, subprocess.TimeoutExpired) as error:
+    except (measure.MeasureError, ValueError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
     measure.print_figures(figures)

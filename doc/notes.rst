@@ -398,6 +398,17 @@ leaves' own configurations run side by side before the chain's. `.ci/run` on a c
 commit 50452c3 then took 27 min 25 s, the chain's rows 1,446 s, and on a clean clone of commit
 c3a1426 25 min 32 s.
 
+`.ci/run` on a clean clone of commit babd35d, which changed documents alone, took 79 minutes on a
+machine of 2.0 GHz Xeon cores (the chain's rows 4,155 s) and failed: the trim bench stopped at
+ss_cold and at 0 C and 1.62 V, so nine rows had no value. Each of that bench's ngspice runs had
+a limit of 900 s, and its trimmed deck at ss_cold, run again alone on the idle machine, took
+1,038 s and ran clean. A limit in seconds judged the machine, not the deck. The trim, model and
+trim-code benches now run ngspice through one runner in measure.py with no clock limit: a run
+ends on the deck's own counts (itl2 and the gmin and source steps), and fails on a nonzero exit,
+an error, an unconverged or failed analysis, or a vector that is not available, which the two
+runners it replaced did not look for. The Icarus runs of the model and logic benches and the
+routed flow still stop on limits in seconds.
+
 Model without the V-to-I stage's offset
 ---------------------------------------
 

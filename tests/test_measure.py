@@ -1,4 +1,5 @@
 import math
+import re
 import os
 import sys
 
@@ -1113,3 +1114,61 @@ def test_noise_shares_refuse_missing_files(tmp_path):
     (tmp_path / "noise_shares.txt").write_text(noise_lines(NOISE_DEVICES))
     with pytest.raises(measure.MeasureError):
         measure.noise_files(str(tmp_path))
+
+
+# DECK RUNS
+
+CLEAN_LOG = "Circuit: divider\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\nv(b) = 7.500000e-01\n"
+
+
+def test_clean_log_passes():
+    assert not measure.deck_failed(0, CLEAN_LOG)
+
+
+def test_nonzero_exit_fails_with_a_clean_log():
+    assert measure.deck_failed(1, CLEAN_LOG)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector iout",
+    "  error on line 12 : bad card",
+    "Note: Transient op finished successfully",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+    "Warning: Dynamic gmin stepping failed, no convergence",
+    "Error: singular matrix:  check node b",
+    "Warning from checkvalid: vector iout is not available or has zero length.",
+])
+def test_each_failure_in_the_log_fails(line):
+    assert measure.deck_failed(0, CLEAN_LOG + line + "\n")
+
+
+DIVIDER = """divider of 1 V by 1 kohm over 3 kohm
+V1 a 0 1
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+print v(b)
+quit
+.endc
+.end
+"""
+
+
+def test_run_deck_known_answer(tmp_path):
+    measure.run_deck("divider", DIVIDER, str(tmp_path))
+    text = (tmp_path / "divider.log").read_text()
+    values = [float(v) for v in re.findall(r"^v\(b\)\s*=\s*(\S+)", text, re.M)]
+    assert values and abs(values[0] - 0.75) < 1e-6
+
+
+def test_run_deck_fails_on_a_broken_deck(tmp_path):
+    broken = DIVIDER.replace("print v(b)", "print v(nowhere)")
+    with pytest.raises(measure.MeasureError):
+        measure.run_deck("broken", broken, str(tmp_path))
+
+
+def test_run_deck_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.run_deck("divider", DIVIDER, str(tmp_path))
